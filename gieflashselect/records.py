@@ -1,0 +1,75 @@
+"""Readers for the tables that the benches write with ngspice's wrdata."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+def read_table(path, columns=None):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of numpy arrays keyed by the header names.  Every line must
+    parse; a missing file, an empty table or a missing column raises.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RecordError(f"{path}: no data rows")
+    header = lines[0]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise RecordError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: {error}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise RecordError(f"{path}:{number}: value is not finite")
+        rows.append(row)
+    data = np.array(rows)
+    table = {name: data[:, index] for index, name in enumerate(header)}
+    for name in columns or ():
+        if name not in table:
+            raise RecordError(f"{path}: column {name} missing")
+    return table
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level in one direction, linearly interpolated."""
+    above = wave > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    w0, w1 = wave[index], wave[index + 1]
+    return t0 + (level - w0) * (t1 - t0) / (w1 - w0)
+
+
+def sample(time, wave, at):
+    """Wave at the given instants, linearly interpolated; instants must lie inside the record."""
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise RecordError("sample instant outside the record")
+    return np.interp(at, time, wave)
+
+
+def bits_to_codes(bits, vdd):
+    """Digital words from analog bit waves sampled at the same instants, bit 0 first.
+
+    A bit that sits between 10% and 90% of vdd is undecided and raises.
+    """
+    bits = np.asarray(bits, dtype=float)
+    low, high = 0.1 * vdd, 0.9 * vdd
+    if np.any((bits > low) & (bits < high)):
+        raise RecordError("a code bit is between the logic levels at a sampling instant")
+    weights = 2 ** np.arange(bits.shape[0])
+    return ((bits >= high).astype(int).T @ weights).astype(int)

@@ -1,0 +1,48 @@
+import numpy as np
+import pytest
+
+from gieflashselect import records
+
+
+def write(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    return path
+
+
+def test_read_table(tmp_path):
+    path = write(tmp_path, " time clk\n 0 0\n 1e-9 1.2\n")
+    table = records.read_table(path, ["time", "clk"])
+    assert table["clk"].tolist() == [0, 1.2]
+
+
+@pytest.mark.parametrize("text", ["", " time clk\n", " time clk\n 0 0\n 1e-9\n", " time clk\n 0 zero\n", " time clk\n 0 nan\n"])
+def test_read_table_garbled(tmp_path, text):
+    with pytest.raises(records.RecordError):
+        records.read_table(write(tmp_path, text))
+
+
+def test_read_table_missing(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.read_table(tmp_path / "absent.txt")
+    with pytest.raises(records.RecordError):
+        records.read_table(write(tmp_path, " time clk\n 0 0\n"), ["vin"])
+
+
+def test_crossings_direction():
+    time = np.arange(5.0)
+    wave = np.array([0, 1, 0, 1, 0.0])
+    assert records.crossings(time, wave, 0.5).tolist() == pytest.approx([0.5, 2.5])
+    assert records.crossings(time, wave, 0.5, rising=False).tolist() == pytest.approx([1.5, 3.5])
+
+
+def test_sample_outside_record():
+    with pytest.raises(records.RecordError):
+        records.sample(np.arange(3.0), np.arange(3.0), [3.5])
+
+
+def test_bits_to_codes():
+    bits = np.array([[1.2, 0.0], [0.0, 1.2], [1.2, 1.2]])
+    assert records.bits_to_codes(bits, 1.2).tolist() == [5, 6]
+    with pytest.raises(records.RecordError):
+        records.bits_to_codes(np.array([[0.6]]), 1.2)

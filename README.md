@@ -1,0 +1,73 @@
+# gieflashselect
+
+gieflashselect is a 4-bit, 500 MS/s flash ADC hard macro on IHP SG13G2 for motor-drive and GaN inverter controllers, where it quantizes the shunt-current signal for cycle-by-cycle peak-current control and overcurrent protection. Sixty small sense-amplifier comparators sit four on each of the 15 taps of a resistor ladder. The trip point of every comparator is measured, the copy nearest the ideal threshold at each tap is enabled, and the other 45 are clock-gated, so the linearity comes from selection rather than from large devices. A ones-counting decoder turns the 60 gated decisions into the output code, so the order of the comparators and any bubble in the thermometer code do not matter.
+
+The analog core is hand-written SPICE on the kit's sg13_lv devices, rppd resistors and cap_cmim capacitors, sized from gm/ID and delay tables swept in ngspice (sizing/). The decoder is synthesisable SystemVerilog (rtl/decoder.sv) and runs inside ngspice through d_cosim with Icarus Verilog.
+
+## Block diagram
+
+```
+            refp  refn                       ibias
+              |     |                          |
+          +---v-----v---+   vtop  +--------+   |
+ vinp --->| input_buffer|-------->| ladder |   |       clk
+ vinn --->| PMOS source |<--------| 16 x   |   |        |
+          | followers,  |   vbot  | rppd,  |   |   +----v----+
+          | replicas    |         | taps   |   |   | spine   |  sg13g2_inv_2, 4 x inv_4
+          +--+------+---+         | t1-t15 |   |   +----+----+
+       voutp |      | voutn       +---+----+   |        |
+             v      v                 | taps   |        |
+          +--------------------------------------------------+
+          | 60 slices, four a tap:  comparator <- clock_gate <- en[s]
+          |                         output_latch -> q[s]      |
+          +---------------------------+----------------------+
+                                      | q[59:0]
+                                  +---v-----+
+                         rst_n -->| decoder |--> code[5:0]
+                                  +---------+
+```
+
+Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its reference pair takes tap k and tap 16 - k, so its threshold is (k - 8) LSB.
+
+## Ports
+
+| Pin | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| clk | input | 500 MHz sample clock |
+| vinp, vinn | analog input | 0.2 V common mode, 0.5 Vpp differential full scale (LSB 31.25 mV) |
+| refp, refn | analog input | ladder references at the input level, 0.325 V and 0.075 V |
+| ibias | analog input | 17 uA drawn out of the bias diode of the buffer |
+| en[59:0] | input | one enable bit a slice |
+| rst_n | input | decoder reset, synchronous, active low |
+| q[59:0] | output | latched slice decisions, the calibration port |
+| code[5:0] | output | ones count, valid LATENCY rising edges after its capture |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| circuits/ | input_buffer, ladder, comparator, clock_gate, output_latch, slice, flash_core |
+| rtl/decoder.sv | pipelined Wallace-tree ones counter |
+| benches/ | ngspice decks of the sign-off benches, the d_cosim wrapper of the decoder |
+| gieflashselect/ | measurement, trip search and selection code (Python) |
+| sizing/ | device and inverter tables and their generator |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| doc/ | design review table, design failures |
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI.
+
+On a fresh machine two commands do the set-up:
+
+| Command | Does |
+|---|---|
+| `make convert` | installs the Python packages, builds the decoder for d_cosim and runs the typical conversion (the main job) |
+| `make check` | the test command: installs, builds, runs pytest, then `signoff run` on each configuration in signoff/ |
+
+`.ci/run` installs the system packages and calls `make check`.
