@@ -50,8 +50,8 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - 8
      - The ramp bench's search, selection and conversion cost more CPU time than the tool allows a run.
      - medium
-     - Decoder in d_cosim, a 66-cycle staircase, at most 30 bisected candidates, 45 minutes a ramp run.
-     - Ramp bench, which prints its own CPU time (cpu_s).
+     - Decoder in d_cosim, a 66-cycle staircase, at most 30 bisected candidates, 45 minutes a ramp run. The bench now runs about 290 cycles (15 settling cycles, at most 17 candidates of five steps).
+     - Ramp bench, which prints its own CPU time (cpu_s). No run has finished yet: at about 9 s a cycle under load the budget is nearly spent, and a relative tolerance of 1e-3 stops some runs with 'timestep too small'. Open, on the pending list.
 
 Cases of the second review
 --------------------------

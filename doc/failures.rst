@@ -51,14 +51,41 @@ Sizing tables
 gm/ID low in deep weak inversion at ss and cold
    Below about 1 pA/um the model's gm includes leakage terms, and gm/ID read up to 40% low against the slope of ln ID. Fix: those rows are left out of the tables.
 
+Conversion
+----------
+
+Two-code error at slow
+   The convert bench gave a largest error of 2 codes at slow (two samples of 64) against 1, while ENOB was 3.90 bit (full sign-off run, schematic). The ideal code is taken from the input at the clock pin's edge, and the conversion samples later: taking the input 0.4 ns after the edge at slow, 0.2 ns at tt and 0.1 ns at fast leaves at most 1 code of error at each corner. The delay is that of the clock spine, the clock gate (0.18 ns at slow) and the buffer. Open. The next step is a faster clock path, so that the delay at slow comes near that at tt.
+
+Ramp bench
+----------
+
+Run longer than 45 minutes
+   The first ramp bench took about 400 cycles (a 45-cycle settling, six bisection steps on up to 30 candidates) at 7.6 s a cycle alone and 9.8 s a cycle with the whole sign-off run on the machine, so its tt runs were stopped at 45 minutes. Fix: 15 settling cycles, five bisection steps from a 16 mV bracket (0.5 mV), at most 17 candidates, about 290 cycles in all.
+
+Trip point outside the bisection bracket
+   At tt and fast, end-tap trip points with one copy a tap enabled lay more than 8 mV from their staircase bracket, and the search stopped. Fix: a bisection that ends on an edge of its bracket moves to the next bracket beyond it, twice at most.
+
+Timestep too small
+   With a relative tolerance of 1e-3, one tt run stopped with 'timestep too small' at cycle 287 and the slow run of seed 1 at 47 ns. A tolerance of 1e-4 avoids it in the other benches but costs about 1.6 times the time, more than the 45 minutes of a run allow. Open.
+
+Decision read while the slice was still deciding
+   At slow, q of some slices had not settled 1.25 ns after the edge in the first cycle, and the bench stopped. A slice that close to its trip point decides within the bisection's own resolution. Fix: such a decision is taken as it stands and counted (unsettled_reads).
+
 Simulation time
 ---------------
 
-Transient of the flash core six times slower than planned
-   With ``.tran 10p`` the flash core took about 8 s of CPU a simulated ns, because the step of the PSP devices is capped at the print step. Sparse-solver and integration-method changes did not help. Fix: a print step of 100 ps in every flash-core deck and in the ramp bench, 2.0 s/ns at tt (10 ns of the power deck, 28 s against 35 s at 50 ps).
+d_cosim cut the truncation tolerance
+   With d_cosim in the circuit, ngspice reduces trtol from 7 to 1 for the whole circuit, which doubled the time of the ramp bench (15 s against 7.6 s a cycle at tt). Fix: ``set xtrtol=7`` in the convert deck and the ramp bench.
 
-Decks ran on several threads
-   The first power run took 4.1 s/ns with no thread count set, against 2.7 s/ns at one thread. Fix: every deck sets ``num_threads=1``.
+Transient of the flash core six times slower than planned
+   With ``.tran 10p`` the maximum step of a flash-core transient is 10 ps. A print step of 100 ps (200 ps in the ramp bench) lifts that cap. A 12 ns piece of the power deck at tt took 103 s at a relative tolerance of 1e-4 and 64 s at 1e-3, with 0.5% between their supply powers, against 85 s with trapezoidal integration, 78 s with trtol of 20 and 101 s with KLU. Fix: the convert deck and the ramp bench run at a relative tolerance of 1e-3. The power and kickback decks keep 1e-4 for their mV and uW figures.
+
+Kickback run near the default time limit
+   The kickback bench (97 cycles, all 60 slices firing, relative tolerance 1e-4) took 24 to 28 minutes with the whole sign-off run on the machine, near the 30 minutes that a run gets by default. Fix: the bench is allowed 45 minutes.
+
+Decks without a thread count
+   The first decks did not set ``num_threads``, so the thread count of a run was left to the build. Fix: every deck sets ``num_threads=1``.
 
 Power measure read a vector that was not saved
    ``.meas ... par()`` in the power deck needs its expression vector, which the deck's ``save`` line dropped, so the measure failed. Fix: the supply power is computed in the control block from the saved supply current.

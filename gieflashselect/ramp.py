@@ -23,11 +23,12 @@ WARMUP = 3
 STAIR_LOW = -0.262
 STAIR_STEP = 0.008
 STAIR_STEPS = 66
-SETTLE = 30
+SETTLE = 15
 SECOND_MARGIN = 0.008
-MOST_CANDIDATES = 20
-WIDEN = 0.008
-BISECT_STEPS = 6
+MOST_CANDIDATES = 17
+WIDEN = 0.004
+BISECT_STEPS = 5
+EXTENSIONS = 2
 RAMP_SAMPLES = 100
 READ_PHASE = 0.625
 
@@ -40,7 +41,7 @@ class Bisection:
             raise ValueError("empty bracket")
         self.low, self.high = low, high
         self.start = (low, high)
-        self.steps = steps
+        self.steps = self.start_steps = steps
         self.saw = set()
 
     @property
@@ -63,10 +64,28 @@ class Bisection:
         self.saw.add(decision)
         self.steps -= 1
 
-    def result(self):
+    @property
+    def outside(self):
+        """-1 if every decision was high (trip below the bracket), +1 if every one was low, else 0."""
         if not self.done:
             raise RuntimeError("bisection not finished")
-        if self.low == self.start[0] or self.high == self.start[1]:
+        if self.low == self.start[0]:
+            return -1
+        if self.high == self.start[1]:
+            return 1
+        return 0
+
+    def next_window(self):
+        """A bracket of the same width beyond the edge that the trip lies past, overlapping the last step."""
+        width = self.start[1] - self.start[0]
+        if self.outside < 0:
+            return Bisection(self.high - width, self.high, self.start_steps)
+        if self.outside > 0:
+            return Bisection(self.low, self.low + width, self.start_steps)
+        raise ValueError("trip point inside the bracket")
+
+    def result(self):
+        if self.outside:
             raise ValueError(f"trip point outside {self.start[0] * 1e3:.2f} to {self.start[1] * 1e3:.2f} mV")
         return self.probe
 
@@ -105,6 +124,7 @@ class Flash:
         self.end = (end_cycles + 1) * self.period
         self.cycle = -1
         self.codes = []
+        self.unsettled = 0
 
     def stop_time(self, cycle):
         return (0.25 + cycle + READ_PHASE) * self.period
@@ -124,9 +144,9 @@ class Flash:
         q = np.array([self.session.last(f"q{index}") for index in range(SLICES)])
         bits = [self.session.last(f"code{bit}") for bit in range(6)]
         self.codes.append(sum(1 << bit for bit, value in enumerate(bits) if value > self.vdd / 2))
-        undecided = (q > 0.1 * self.vdd) & (q < 0.9 * self.vdd)
-        if np.any(undecided):
-            raise spice.SpiceError(f"cycle {self.cycle}: q of slices {np.nonzero(undecided)[0].tolist()} not settled")
+        # a slice within a fraction of a mV of its trip point can still be deciding here; its
+        # decision is taken as it stands and counted
+        self.unsettled += int(np.count_nonzero((q > 0.1 * self.vdd) & (q < 0.9 * self.vdd)))
         return (q > self.vdd / 2).astype(int)
 
     def convert(self, level):
@@ -186,8 +206,12 @@ def search(flash):
         flash.set_enables(pattern)
         low, high = brackets[tap - 1, copy]
         bisection = Bisection(low - WIDEN, high + WIDEN, BISECT_STEPS)
-        while not bisection.done:
-            bisection.update(int(flash.convert(bisection.probe)[slice_index(tap, copy)]))
+        for extension in range(EXTENSIONS + 1):
+            while not bisection.done:
+                bisection.update(int(flash.convert(bisection.probe)[slice_index(tap, copy)]))
+            if not bisection.outside or extension == EXTENSIONS:
+                break
+            bisection = bisection.next_window()
         refined[tap - 1, copy] = bisection.result()
     return brackets, centres, refined, chosen
 
@@ -221,7 +245,7 @@ def main():
     vdd, fclk, vincm = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_FCLK"]), float(env["SIGNOFF_VINCM"])
     latency = decoder_latency()
     deck = write_deck(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    end_cycles = WARMUP + STAIR_STEPS + SETTLE + 2 * TAPS * BISECT_STEPS + RAMP_SAMPLES + latency + 4
+    end_cycles = WARMUP + STAIR_STEPS + SETTLE + MOST_CANDIDATES * BISECT_STEPS * (EXTENSIONS + 1) + RAMP_SAMPLES + latency + 4
 
     session = spice.Session(folder / "ngspice.log")
     session.source(deck)
@@ -256,6 +280,7 @@ def main():
     print(f"candidates = {len(chosen)}")
     print(f"selected_error_max_mv = {1e3 * np.abs(trips - ideal).max():.4g}")
     print(f"coarse_shift_max_mv = {1e3 * np.abs(shift).max():.4g}")
+    print(f"unsettled_reads = {flash.unsettled}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
 

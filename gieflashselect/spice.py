@@ -50,8 +50,8 @@ class Session:
             if not (pdk / name).is_file():
                 raise SpiceError(f"{pdk / name}: missing")
             self.command(f"osdi {pdk / name}")
-        # xtrtol keeps the default truncation tolerance that d_cosim would cut to 1, which costs
-        # about three times the time points
+        # xtrtol keeps the truncation tolerance at its default, where d_cosim would cut it to 1 and
+        # double the run time
         for line in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set xtrtol=7"):
             self.command(line)
 

@@ -11,6 +11,17 @@ def run(trip, low, high, steps=ramp.BISECT_STEPS):
     return search.result()
 
 
+def run_extended(trip, low, high, steps=ramp.BISECT_STEPS):
+    search = ramp.Bisection(low, high, steps)
+    for extension in range(ramp.EXTENSIONS + 1):
+        while not search.done:
+            search.update(int(search.probe > trip))
+        if not search.outside or extension == ramp.EXTENSIONS:
+            break
+        search = search.next_window()
+    return search.result()
+
+
 @pytest.mark.parametrize("trip", [-3.3e-3, 0.0, 4.7e-3, 10.9e-3])
 def test_bisection_finds_trip(trip):
     assert run(trip, -12e-3, 12e-3) == pytest.approx(trip, abs=24e-3 / 2 ** ramp.BISECT_STEPS)
@@ -29,6 +40,23 @@ def test_bisection_rejects_trip_outside():
         run(20e-3, -12e-3, 12e-3)
     with pytest.raises(ValueError):
         run(-20e-3, -12e-3, 12e-3)
+
+
+@pytest.mark.parametrize("trip", [-30e-3, -14.1e-3, 13.3e-3, 29e-3])
+def test_bisection_extends_past_either_edge(trip):
+    assert run_extended(trip, -12e-3, 12e-3) == pytest.approx(trip, abs=24e-3 / 2 ** ramp.BISECT_STEPS)
+
+
+def test_bisection_extension_is_bounded():
+    with pytest.raises(ValueError):
+        run_extended(90e-3, -12e-3, 12e-3)
+    with pytest.raises(ValueError):
+        run_extended(-90e-3, -12e-3, 12e-3)
+    search = ramp.Bisection(-12e-3, 12e-3, 3)
+    for decision in (1, 0, 1):
+        search.update(decision)
+    with pytest.raises(ValueError):
+        search.next_window()
 
 
 def test_bisection_rejects_misuse():

@@ -57,7 +57,25 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic with estimated wire loads (no layout yet), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). They come from the sign-off run `signoff run signoff/gieflashselect.toml` of this revision, whose report is build/signoff/gieflashselect/report.json.
+
+| Row | Figure | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| convert_typical, convert_corners | convert.enob (bit) | 3.6 min | 3.94 | 3.90 | 3.90 |
+| convert_error | convert.max_error_codes | 1 max | 1 | 2 (open) | 1 |
+| kickback_peak | kickback.peak_mv | 3 max | 1.63 | 0.92 | 2.61 |
+| kickback_settled | kickback.residual_mv | 0.5 max | 0.126 | 0.065 | 0.284 |
+| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max | | 0.339 / 0.359 | |
+| disabled_energy | energy.disabled_pct | 5 max | | | 2.25 |
+| analog_power | power.analog_mw | 7.5 max | 3.01 | | |
+| ramp_codes, ramp_monotone | ramp.codes_seen, ramp.code_reversals | 16 min, 0 max | no figure (open) | no figure (open) | no figure (open) |
+| buffer_end_tap | buffer.end_tap_error_mv | 0.5 max | 0.054 | 0.109 | 0.142 |
+| buffer_gain | buffer.gain | 0.95 min | 0.978 | 0.975 | 0.978 |
+| buffer_headroom | buffer.headroom_v | 0.2 min | 0.460 | 0.250 | 0.695 |
+| buffer_vgs | buffer.vgs_v | 0.55 max | | 0.487 | |
+| comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 13.7 / 15.8 (open) | | |
+
+The q window of the slice is 0.275 ns (earliest change of q after the clock edge, energy bench, fast) to 1.17 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C). The rows of the model, of the decoder's own bench and of its flow are not built yet. Every open item, with its reason, is in signoff/pending.
 
 ## Set-up and use
 
