@@ -36,7 +36,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - A trip search with all 60 slices firing sees about four times the kick of a conversion, which moves the end-tap trip points by several mV.
      - high
      - A staircase with all slices firing only ranks the copies. The leading candidates are bisected with one copy a tap enabled, from the clocked steady state.
-     - Ramp bench, which prints the shift of each selected trip point between 60 and 15 slices firing (coarse_shift_max_mv). The model comparison is not built yet.
+     - Ramp bench, which prints the shift of each selected trip point between 60 and 15 slices firing (coarse_shift_max_mv, 10 to 16 mV in the runs that finish). The model comparison is not built yet.
    * - 6
      - A 12 mV budget for the selected offset does not hold at a 15 mV comparator sigma, and the yield falls below 90% at 18 mV.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The ramp bench's search, selection and conversion cost more CPU time than the tool allows a run.
      - medium
      - Decoder in d_cosim, a 66-cycle staircase, at most 30 bisected candidates, 45 minutes a ramp run. The bench now runs about 290 cycles (15 settling cycles, at most 17 candidates of five steps).
-     - Ramp bench, which prints its own CPU time (cpu_s). No run has finished yet: at about 9 s a cycle under load the budget is nearly spent, and a relative tolerance of 1e-3 stops some runs with 'timestep too small'. Open, on the pending list.
+     - Ramp bench, which prints its own CPU time (cpu_s): 2055 and 2115 s for the two tt runs of the CI run. The slow runs and one fast run do not finish yet, which is open and on the pending list.
 
 Cases of the second review
 --------------------------

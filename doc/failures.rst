@@ -61,10 +61,13 @@ Ramp bench
 ----------
 
 Run longer than 45 minutes
-   The first ramp bench took about 400 cycles (a 45-cycle settling, six bisection steps on up to 30 candidates) at 7.6 s a cycle alone and 9.8 s a cycle with the whole sign-off run on the machine, so its tt runs were stopped at 45 minutes. Fix: 15 settling cycles, five bisection steps from a 16 mV bracket (0.5 mV), at most 17 candidates, about 290 cycles in all.
+   The first ramp bench took about 400 cycles (a 45-cycle settling, six bisection steps on up to 30 candidates) at 7.6 s a cycle alone and 9.8 s a cycle with the whole sign-off run on the machine, so its tt runs were stopped at 45 minutes. Fix: 15 settling cycles, five bisection steps from a 16 mV bracket (0.5 mV), at most 17 candidates. The runs of the CI run that finish take 286 to 341 cycles and 2055 to 2115 s of CPU.
 
 Trip point outside the bisection bracket
    At tt and fast, end-tap trip points with one copy a tap enabled lay more than 8 mV from their staircase bracket, and the search stopped. Fix: a bisection that ends on an edge of its bracket moves to the next bracket beyond it, twice at most.
+
+Trip points beyond the staircase and the brackets
+   The trip points shift by up to 16 mV between 60 and 15 slices firing (coarse_shift_max_mv, fast seed 1), more than the 4 mV widening and two 16 mV extensions of a bracket cover, so fast seed 2 stopped in its bisection. At slow, seed 2, slice 56 did not trip below the top of the staircase (+258 mV). Open.
 
 Timestep too small
    With a relative tolerance of 1e-3, one tt run stopped with 'timestep too small' at cycle 287 and the slow run of seed 1 at 47 ns. A tolerance of 1e-4 avoids it in the other benches but costs about 1.6 times the time, more than the 45 minutes of a run allow. Open.

@@ -57,7 +57,7 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-Figures from the schematic with estimated wire loads (no layout yet), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). They come from the sign-off run `signoff run signoff/gieflashselect.toml` of this revision, whose report is build/signoff/gieflashselect/report.json.
+Figures from the schematic with estimated wire loads (no layout yet), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). They come from the sign-off run `signoff run signoff/gieflashselect.toml` of this revision (`make check`), whose report is build/signoff/gieflashselect/report.json.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -68,7 +68,7 @@ Figures from the schematic with estimated wire loads (no layout yet), at the cor
 | resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max | | 0.339 / 0.359 | |
 | disabled_energy | energy.disabled_pct | 5 max | | | 2.25 |
 | analog_power | power.analog_mw | 7.5 max | 3.01 | | |
-| ramp_codes, ramp_monotone | ramp.codes_seen, ramp.code_reversals | 16 min, 0 max | no figure (open) | no figure (open) | no figure (open) |
+| ramp_codes, ramp_monotone | ramp.codes_seen, ramp.code_reversals, seeds 1 / 2 | 16 min, 0 max | 16, 0 / 16, 0 | no figure (open) | 16, 0 / no figure (open) |
 | buffer_end_tap | buffer.end_tap_error_mv | 0.5 max | 0.054 | 0.109 | 0.142 |
 | buffer_gain | buffer.gain | 0.95 min | 0.978 | 0.975 | 0.978 |
 | buffer_headroom | buffer.headroom_v | 0.2 min | 0.460 | 0.250 | 0.695 |
