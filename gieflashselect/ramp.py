@@ -42,7 +42,6 @@ class Bisection:
         self.low, self.high = low, high
         self.start = (low, high)
         self.steps = self.start_steps = steps
-        self.saw = set()
 
     @property
     def done(self):
@@ -61,7 +60,6 @@ class Bisection:
             self.high = self.probe
         else:
             self.low = self.probe
-        self.saw.add(decision)
         self.steps -= 1
 
     @property
@@ -88,6 +86,19 @@ class Bisection:
         if self.outside:
             raise ValueError(f"trip point outside {self.start[0] * 1e3:.2f} to {self.start[1] * 1e3:.2f} mV")
         return self.probe
+
+
+def refine(decide, low, high):
+    """Trip point between low and high by bisection, moving past an edge of the bracket at most
+    EXTENSIONS times; decide(level) gives the slice's decision at that input."""
+    bisection = Bisection(low, high, BISECT_STEPS)
+    for extension in range(EXTENSIONS + 1):
+        while not bisection.done:
+            bisection.update(decide(bisection.probe))
+        if not bisection.outside or extension == EXTENSIONS:
+            break
+        bisection = bisection.next_window()
+    return bisection.result()
 
 
 def staircase_levels():
@@ -205,14 +216,8 @@ def search(flash):
         pattern[slice_index(tap, copy)] = True
         flash.set_enables(pattern)
         low, high = brackets[tap - 1, copy]
-        bisection = Bisection(low - WIDEN, high + WIDEN, BISECT_STEPS)
-        for extension in range(EXTENSIONS + 1):
-            while not bisection.done:
-                bisection.update(int(flash.convert(bisection.probe)[slice_index(tap, copy)]))
-            if not bisection.outside or extension == EXTENSIONS:
-                break
-            bisection = bisection.next_window()
-        refined[tap - 1, copy] = bisection.result()
+        index = slice_index(tap, copy)
+        refined[tap - 1, copy] = refine(lambda level: int(flash.convert(level)[index]), low - WIDEN, high + WIDEN)
     return brackets, centres, refined, chosen
 
 

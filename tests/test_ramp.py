@@ -11,15 +11,8 @@ def run(trip, low, high, steps=ramp.BISECT_STEPS):
     return search.result()
 
 
-def run_extended(trip, low, high, steps=ramp.BISECT_STEPS):
-    search = ramp.Bisection(low, high, steps)
-    for extension in range(ramp.EXTENSIONS + 1):
-        while not search.done:
-            search.update(int(search.probe > trip))
-        if not search.outside or extension == ramp.EXTENSIONS:
-            break
-        search = search.next_window()
-    return search.result()
+def run_extended(trip, low, high):
+    return ramp.refine(lambda level: int(level > trip), low, high)
 
 
 @pytest.mark.parametrize("trip", [-3.3e-3, 0.0, 4.7e-3, 10.9e-3])
