@@ -79,7 +79,7 @@ The q window of the slice is 0.275 ns (earliest change of q after the clock edge
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI. This revision ends in SIGNOFF OPEN, so it is not signed off.
 
 On a fresh machine two commands do the set-up:
 
