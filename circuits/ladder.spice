@@ -20,21 +20,21 @@ xsegment14 t14 t13 vss rppd w=4u l=9u b=0
 xsegment15 t15 t14 vss rppd w=4u l=9u b=0
 xsegment16 vtop t15 vss rppd w=4u l=9u b=0
 
-* tap decoupling, 2.0 pF single units
-xdecouple1 t1 vss cap_cmim w=36.5u l=36.5u
-xdecouple2 t2 vss cap_cmim w=36.5u l=36.5u
-xdecouple3 t3 vss cap_cmim w=36.5u l=36.5u
-xdecouple4 t4 vss cap_cmim w=36.5u l=36.5u
-xdecouple5 t5 vss cap_cmim w=36.5u l=36.5u
-xdecouple6 t6 vss cap_cmim w=36.5u l=36.5u
-xdecouple7 t7 vss cap_cmim w=36.5u l=36.5u
-xdecouple8 t8 vss cap_cmim w=36.5u l=36.5u
-xdecouple9 t9 vss cap_cmim w=36.5u l=36.5u
-xdecouple10 t10 vss cap_cmim w=36.5u l=36.5u
-xdecouple11 t11 vss cap_cmim w=36.5u l=36.5u
-xdecouple12 t12 vss cap_cmim w=36.5u l=36.5u
-xdecouple13 t13 vss cap_cmim w=36.5u l=36.5u
-xdecouple14 t14 vss cap_cmim w=36.5u l=36.5u
-xdecouple15 t15 vss cap_cmim w=36.5u l=36.5u
+* tap decoupling, 3.0 pF single units, for the kick of the larger comparator inputs
+xdecouple1 t1 vss cap_cmim w=44.7u l=44.7u
+xdecouple2 t2 vss cap_cmim w=44.7u l=44.7u
+xdecouple3 t3 vss cap_cmim w=44.7u l=44.7u
+xdecouple4 t4 vss cap_cmim w=44.7u l=44.7u
+xdecouple5 t5 vss cap_cmim w=44.7u l=44.7u
+xdecouple6 t6 vss cap_cmim w=44.7u l=44.7u
+xdecouple7 t7 vss cap_cmim w=44.7u l=44.7u
+xdecouple8 t8 vss cap_cmim w=44.7u l=44.7u
+xdecouple9 t9 vss cap_cmim w=44.7u l=44.7u
+xdecouple10 t10 vss cap_cmim w=44.7u l=44.7u
+xdecouple11 t11 vss cap_cmim w=44.7u l=44.7u
+xdecouple12 t12 vss cap_cmim w=44.7u l=44.7u
+xdecouple13 t13 vss cap_cmim w=44.7u l=44.7u
+xdecouple14 t14 vss cap_cmim w=44.7u l=44.7u
+xdecouple15 t15 vss cap_cmim w=44.7u l=44.7u
 
 .ends ladder
