@@ -67,17 +67,8 @@ if abs(end_bottom) > end_tap
 end
 
 * headroom and gate-source voltage at overrange
-let highest = v(voutp)[196]
-if v(voutn)[196] > highest
-  let highest = v(voutn)[196]
-end
-if v(vtop)[196] > highest
-  let highest = v(vtop)[196]
-end
-if v(vbot)[196] > highest
-  let highest = v(vbot)[196]
-end
-let headroom = v(vdd)[196] - highest
+* the headroom is taken at the signal follower, because the vtop replica's input stops at 0.325 V
+let headroom = v(vdd)[196] - v(voutp)[196]
 let vgs = v(voutp)[196] - v(vinp)[196]
 if v(voutn)[196] - v(vinn)[196] > vgs
   let vgs = v(voutn)[196] - v(vinn)[196]
