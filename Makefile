@@ -28,8 +28,19 @@ test: deps cosim
 convert: deps cosim
 	signoff sim signoff/gieflashselect.toml convert --corner tt
 
-check: test
+check: test layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+.PHONY: layout layout-png
+
+layout: build/layout/slice.gds
+
+build/layout/slice.gds: layout/slice.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/slice.py -rd output=$@
+
+layout-png: build/layout/slice.gds
+	klayout -zz -r layout/slice_png.py -rd gds=$< -rd png=doc/slice_layout.png

@@ -9,6 +9,6 @@ xnand_pclk clkb clk vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 ; only starts the r
 
 * driver for the clocked devices
 xdrive_n clkc clkb vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 ; about 11 fF, falls to start the reset
-xdrive_p clkc clkb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=1 ; about 11 fF, rises to start the decision
+xdrive_p clkc clkb vdd vdd sg13_lv_pmos w=2.5u l=0.13u ng=2 ; about 11 fF, rises to start the decision
 
 .ends clock_gate
