@@ -13,8 +13,7 @@ convert: full-scale coherent sine through flash_core and the decoder, copy 0 of 
 vinp vinp_source 0 sin({vincm} 0.125 {fin} 0 0 83)
 vinn vinn_source 0 sin({vincm} -0.125 {fin} 0 0 83)
 
-* a relative tolerance of 1e-3 halves the run time and moves the supply power by 0.5% against 1e-4
-.option reltol=1e-3
+* reltol stays at the configuration's 1e-4, since 1e-3 stops the slow corner with 'timestep too small'
 
 * warm-up, 64 samples, decoder latency and margin
 .tran 100p {80.5/fclk}

@@ -1,8 +1,9 @@
 resolve: slice clock edge to the decision of a 2 mV overdrive at the centre and end taps
 
 .include circuits/slice.spice
+.include benches/slice_fixture.inc
 
-.param lsb=31.25m rbuffer=250 rtap=2.7k
+.param lsb=31.25m
 .param vcm=0.6 threshold=0 before=0 after=0
 
 vsupply vdd 0 {vdd}
@@ -14,26 +15,17 @@ vlevel level 0 {vincm}
 ifollow vdd common 1.93u
 xfollow 0 level common common sg13_lv_pmos w=4u l=0.2u ng=1
 
-* signal through the buffer output resistance and load
-* the input moves to its final value in the low phase before the third edge
+* signal, moving to its final value in the low phase before the third edge
 vsignalp signalp 0 pwl(0 {vcm+before/2} {1.9/fclk} {vcm+before/2} {1.9/fclk+50p} {vcm+after/2})
 vsignaln signaln 0 pwl(0 {vcm-before/2} {1.9/fclk} {vcm-before/2} {1.9/fclk+50p} {vcm-after/2})
-rbufferp signalp inp {rbuffer}
-rbuffern signaln inn {rbuffer}
-xgatesp inp 0 cparasitic c=180f
-xgatesn inn 0 cparasitic c=180f
-xwirep inp 0 cparasitic c=90f
-xwiren inn 0 cparasitic c=90f
+xlinep signalp inp 0 signal_line
+xlinen signaln inn 0 signal_line
 
 * ladder taps
 vtapp tapp 0 {vcm+threshold/2}
 vtapn tapn 0 {vcm-threshold/2}
-rtapp tapp refp {rtap}
-rtapn tapn refn {rtap}
-xdecouplep refp 0 cap_cmim w=36.5u l=36.5u
-xdecouplen refn 0 cap_cmim w=36.5u l=36.5u
-xwiretapp refp 0 cparasitic c=40f
-xwiretapn refn 0 cparasitic c=40f
+xtapp tapp refp 0 ladder_tap
+xtapn tapn refn 0 ladder_tap
 
 * clock spine branch with 14 other slice clock inputs
 vclock clocksource 0 pulse(0 {vdd} {0.25/fclk} 30p 30p {0.5/fclk-30p} {1/fclk})
@@ -41,20 +33,7 @@ rclock clocksource clockin 50
 xspinein clockb clockin vdd 0 sg13g2_inv_2
 xspine clk clockb vdd 0 sg13g2_inv_4
 xwirespine clk 0 cparasitic c=30f
-xother1 clk 0 other1 vdd 0 clock_gate
-xother2 clk 0 other2 vdd 0 clock_gate
-xother3 clk 0 other3 vdd 0 clock_gate
-xother4 clk 0 other4 vdd 0 clock_gate
-xother5 clk 0 other5 vdd 0 clock_gate
-xother6 clk 0 other6 vdd 0 clock_gate
-xother7 clk 0 other7 vdd 0 clock_gate
-xother8 clk 0 other8 vdd 0 clock_gate
-xother9 clk 0 other9 vdd 0 clock_gate
-xother10 clk 0 other10 vdd 0 clock_gate
-xother11 clk 0 other11 vdd 0 clock_gate
-xother12 clk 0 other12 vdd 0 clock_gate
-xother13 clk 0 other13 vdd 0 clock_gate
-xother14 clk 0 other14 vdd 0 clock_gate
+xothers clk vdd 0 clock_loads14
 
 * slice under test, q to the decoder
 xslice inp inn refp refn clk vdd q vdd 0 slice
@@ -64,7 +43,9 @@ xwireq q 0 cparasitic c=15f
 
 .control
 set num_threads=1
-save vdd common clk q xslice.clkc xslice.outp xslice.outn
+set wr_singlescale
+set wr_vecnames
+save vdd common clk q inp inn xslice.clkc xslice.outp xslice.outn
 
 * vectors that outlive a run are kept in the const plot
 op
@@ -76,33 +57,37 @@ let half = op1.supply / 2
 alterparam vcm = $&common
 destroy op1
 let lsb = 31.25m
-let worst = 0
-let latest = 0
-let gate_worst = 0
-let latch_worst = 0
-let failed = 0
 let threshold = 0
 let low = 0
 let high = 0
 let test = 0
 let trip = 0
-let step = 0
+let steps_done = 0
+let row = 0
 let before = 0
 let after = 0
+
+* every probe, in order
+let probe_tap = vector(36)
+let probe_step = vector(36)
+let probe_level = vector(36)
+let probe_q = vector(36)
+let probe_decision = vector(36)
+let probe_vsup = vector(36)
 
 foreach tap 8 1 15
   let const.threshold = ($tap - 8) * lsb
   alterparam threshold = $&threshold
 
-  * bracket, then bisect on the final decision
+  * both ends of a 40 mV bracket, then ten bisection steps on the final decision
   let const.low = threshold - 20m
   let const.high = threshold + 20m
-  let const.step = 0
-  while step lt 12
-    if step = 0
+  let const.steps_done = 0
+  while steps_done lt 12
+    if steps_done = 0
       let const.test = low
     else
-      if step = 1
+      if steps_done = 1
         let const.test = high
       else
         let const.test = (low + high) / 2
@@ -112,86 +97,55 @@ foreach tap 8 1 15
     alterparam after = $&test
     reset
     run
-    let decision = v(q)[length(v(q)) - 1] gt half
-    if step = 0
+    let last = length(v(q)) - 1
+    let decision = v(q)[last] gt half
+    let const.probe_tap[row] = $tap
+    let const.probe_step[row] = steps_done
+    let const.probe_level[row] = test
+    let const.probe_q[row] = v(q)[last]
+    let const.probe_decision[row] = decision
+    let const.probe_vsup[row] = v(vdd)[last]
+    if steps_done gt 1
       if decision
-        echo "resolve: trip point below the bracket at tap $tap"
-        let const.failed = failed + 1
-      end
-    else
-      if step = 1
-        if decision = 0
-          echo "resolve: trip point above the bracket at tap $tap"
-          let const.failed = failed + 1
-        end
+        let const.high = test
       else
-        if decision
-          let const.high = test
-        else
-          let const.low = test
-        end
+        let const.low = test
       end
     end
     destroy all
-    let const.step = step + 1
+    let const.steps_done = steps_done + 1
+    let const.row = row + 1
   end
   let const.trip = (low + high) / 2
-  let trip_mv = (trip - threshold) * 1000
-  echo "trip_tap{$tap}_mv = $&trip_mv"
 
-  * one lsb on the other side, then 2 mV beyond the trip point
-  foreach sign 1 -1
-    let const.before = trip - ($sign) * lsb
-    let const.after = trip + ($sign) * 2m
+  * one lsb on the other side, then 2 mV beyond the trip point; q ends at the digit in the name
+  foreach digit 1 0
+    let const.before = trip - (2 * $digit - 1) * lsb
+    let const.after = trip + (2 * $digit - 1) * 2m
     alterparam before = $&before
     alterparam after = $&after
     reset
     run
-    let edge = -1
-    let clocked = -1
-    let fall = -1
-    let settle = -1
-    meas tran edge when v(clk)=$&half rise=3 > /dev/null
-    meas tran clocked when v(xslice.clkc)=$&half rise=1 td=$&edge > /dev/null
-    if $sign gt 0
-      meas tran fall when v(xslice.outn)=$&half fall=1 td=$&edge > /dev/null
-      meas tran settle when v(q)=$&half rise=1 td=$&edge > /dev/null
-    else
-      meas tran fall when v(xslice.outp)=$&half fall=1 td=$&edge > /dev/null
-      meas tran settle when v(q)=$&half fall=1 td=$&edge > /dev/null
-    end
-    if edge lt 0 | clocked lt 0 | fall lt 0 | settle lt 0
-      echo "resolve: no decision at tap $tap, sign $sign"
-      let const.failed = failed + 1
-    else
-      if fall - edge gt worst
-        let const.worst = fall - edge
-      end
-      if settle - edge gt latest
-        let const.latest = settle - edge
-      end
-      if clocked - edge gt gate_worst
-        let const.gate_worst = clocked - edge
-      end
-      if settle - fall gt latch_worst
-        let const.latch_worst = settle - fall
-      end
-    end
+    let vin = v(inp) - v(inn)
+    let clkc = v(xslice.clkc)
+    let outp = v(xslice.outp)
+    let outn = v(xslice.outn)
+    let vsup = v(vdd)
+    wrdata resolve_tap{$tap}_q{$digit}.txt clk clkc outp outn q vin vsup
     destroy all
   end
 end
 
-if failed = 0
-  let delay_ns = worst * 1e9
-  let q_latest_ns = latest * 1e9
-  let gate_ns = gate_worst * 1e9
-  let latch_ns = latch_worst * 1e9
-  echo "delay_ns = $&delay_ns"
-  echo "q_latest_ns = $&q_latest_ns"
-  echo "gate_ns = $&gate_ns"
-  echo "latch_ns = $&latch_ns"
-else
-  echo "resolve: $&failed searches or decisions failed, no figures"
-end
+* probe table, one row a probe
+setplot new
+let probe = vector(36)
+let tap = const.probe_tap
+let step = const.probe_step
+let level = const.probe_level
+let q = const.probe_q
+let decision = const.probe_decision
+let vsup = const.probe_vsup
+setscale probe
+wrdata resolve_probes.txt tap step level q decision vsup
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Figures of merit from converted codes."""
+"""Figures of merit from converted codes and recorded searches."""
 
 import numpy as np
 
@@ -67,3 +67,50 @@ def coherent_sine(count, cycles, amplitude, phase=0.0):
 
 def full_scale_amplitude():
     return 8 * LSB
+
+
+def bisection_trip(levels, decisions, low, high, ends=False, tolerance=1e-7):
+    """Trip point of a recorded bisection, a high decision meaning the input was above the trip.
+
+    With ends, the first two probes are the bracket's low and high ends and must decide 0 and 1.
+    Every other probe must lie at the centre of the bracket that the decisions before it left.
+    Without ends, a final bracket that still touches an end of the first one means the trip point
+    lies outside it.  Returns the centre of the final bracket.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.shape != decisions.shape or levels.ndim != 1:
+        raise ValueError("levels and decisions differ in length")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("a decision is not 0 or 1")
+    if not low < high:
+        raise ValueError("empty bracket")
+    start = (low, high)
+    if ends:
+        if levels.size < 2 or abs(levels[0] - low) > tolerance or abs(levels[1] - high) > tolerance:
+            raise ValueError("the first two probes are not the ends of the bracket")
+        if decisions[0]:
+            raise ValueError(f"trip point below the bracket {low:.6g} to {high:.6g}")
+        if not decisions[1]:
+            raise ValueError(f"trip point above the bracket {low:.6g} to {high:.6g}")
+        levels, decisions = levels[2:], decisions[2:]
+    if levels.size == 0:
+        raise ValueError("no bisection steps")
+    for level, decision in zip(levels, decisions):
+        if abs(level - 0.5 * (low + high)) > tolerance:
+            raise ValueError(f"probe {level:.6g} is not the centre of the bracket {low:.6g} to {high:.6g}")
+        if decision:
+            high = level
+        else:
+            low = level
+    if not ends and (abs(low - start[0]) <= tolerance or abs(high - start[1]) <= tolerance):
+        raise ValueError(f"trip point outside the bracket {start[0]:.6g} to {start[1]:.6g}")
+    return 0.5 * (low + high)
+
+
+def sample_sigma(values):
+    """Standard deviation with the N - 1 divisor."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2:
+        raise ValueError("two values or more needed")
+    return float(np.std(values, ddof=1))

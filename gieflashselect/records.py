@@ -73,3 +73,24 @@ def bits_to_codes(bits, vdd):
         raise RecordError("a code bit is between the logic levels at a sampling instant")
     weights = 2 ** np.arange(bits.shape[0])
     return ((bits >= high).astype(int).T @ weights).astype(int)
+
+
+def first_after(instants, start):
+    """The first of the instants after start; none raises."""
+    instants = np.asarray(instants, dtype=float)
+    later = instants[instants > start]
+    if later.size == 0:
+        raise RecordError(f"no crossing after {start:.4e} s")
+    return float(later[0])
+
+
+def integrate(time, wave, start, stop):
+    """Trapezoidal integral of wave from start to stop, both inside the record."""
+    if not start < stop:
+        raise RecordError("integration window is empty")
+    if start < time[0] or stop > time[-1]:
+        raise RecordError("integration window outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, wave)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))

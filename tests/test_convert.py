@@ -1,17 +1,18 @@
 import numpy as np
 import pytest
 
-from gieflashselect import LSB, convert, measure, rtl
+from gieflashselect import convert, measure, records, rtl
 
 
-def synthetic(latency, shift=0, period=2e-9, vdd=1.2):
+def synthetic(latency, delay=0.1e-9, shift=0, period=2e-9, vdd=1.2):
+    """A converter that samples `delay` after each clk edge and hands its code to the decoder."""
     samples = convert.WARMUP + convert.SAMPLES + latency + 4
     step = period / 40
     time = np.arange(samples * 40) * step
     edge = np.arange(samples) * period + period / 4
     clk = vdd / 2 * (1 + np.clip(10 * np.sin(2 * np.pi * (time - period / 4) / period), -1, 1))
     vin = measure.full_scale_amplitude() * 0.999 * np.sin(2 * np.pi * convert.CYCLES * (time - edge[convert.WARMUP]) / (convert.SAMPLES * period) + 0.1)
-    held = np.interp(edge, time, vin)
+    held = np.interp(edge + delay, time, vin)
     codes = np.clip(measure.ideal_code(held) + shift, 0, 15)
     valid = np.searchsorted(time, edge + latency * period + period + 1e-12)
     code_wave = np.zeros_like(time, dtype=int)
@@ -23,26 +24,78 @@ def synthetic(latency, shift=0, period=2e-9, vdd=1.2):
     return table
 
 
+def run(table, latency=5):
+    sampling, codes = convert.decode(table, latency)
+    return convert.figures(table["time"], table["vin"], sampling, codes)
+
+
 def test_decode_recovers_ideal_codes():
-    vin, codes = convert.decode(synthetic(5), 5)
-    result = convert.figures(vin, codes)
+    result = run(synthetic(5))
     assert result["max_error_codes"] == 0
-    assert result["enob"] == pytest.approx(3.9, abs=0.1)
+    assert result["enob"] == pytest.approx(4.0, abs=0.02)
     assert result["codes_seen"] == 16
 
 
-def test_decode_sees_a_shift_and_wrong_latency():
-    vin, codes = convert.decode(synthetic(5, shift=2), 5)
-    assert convert.figures(vin, codes)["max_error_codes"] == 2
-    vin, codes = convert.decode(synthetic(5), 4)
-    assert convert.figures(vin, codes)["max_error_codes"] >= 2
+def test_aperture_of_a_known_delay():
+    result = run(synthetic(5, delay=0.3e-9))
+    assert result["aperture_ns"] == pytest.approx(0.3, abs=0.02)
+    assert result["max_error_codes"] == 0
+
+
+def test_aperture_follows_the_delay():
+    early = run(synthetic(5, delay=0.15e-9))["aperture_ns"]
+    late = run(synthetic(5, delay=0.45e-9))["aperture_ns"]
+    assert early == pytest.approx(0.15, abs=0.02)
+    assert late == pytest.approx(0.45, abs=0.02)
+
+
+@pytest.mark.parametrize("error", [1, -1])
+def test_one_code_off_survives_the_fit(error):
+    table = synthetic(5, delay=0.3e-9)
+    sampling, codes = convert.decode(table, 5)
+    sample = int(np.flatnonzero((codes > 2) & (codes < 13))[10])
+    codes[sample] += error
+    result = convert.figures(table["time"], table["vin"], sampling, codes)
+    assert result["max_error_codes"] == 1
+    assert result["aperture_ns"] == pytest.approx(0.3, abs=0.03)
+
+
+@pytest.mark.parametrize("delay", [1e-9, 2e-9])
+def test_delay_beyond_the_bound_fails(delay):
+    with pytest.raises(convert.ApertureError):
+        run(synthetic(5, delay=delay))
+
+
+def test_delay_before_the_clock_edge_fails():
+    with pytest.raises(convert.ApertureError):
+        run(synthetic(5, delay=-0.15e-9))
+
+
+def test_garbled_codes_fail():
+    table = synthetic(5, delay=0.3e-9)
+    sampling, codes = convert.decode(table, 5)
+    garbled = np.random.default_rng(1).permutation(codes)
+    with pytest.raises(convert.ApertureError):
+        convert.figures(table["time"], table["vin"], sampling, garbled)
+
+
+def test_constant_shift_and_wrong_latency_fail():
+    with pytest.raises(convert.ApertureError):
+        run(synthetic(5, shift=2))
+    with pytest.raises(convert.ApertureError):
+        run(synthetic(5), latency=4)
 
 
 def test_decode_fails_on_short_record():
     table = synthetic(5)
     short = {name: wave[: wave.size // 2] for name, wave in table.items()}
-    with pytest.raises(Exception):
+    with pytest.raises(records.RecordError):
         convert.decode(short, 5)
+
+
+def test_main_without_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert.main() != 0
 
 
 def test_latency_parser(tmp_path):

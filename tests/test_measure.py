@@ -64,3 +64,59 @@ def test_codes_seen():
         measure.codes_seen([0, 16])
     with pytest.raises(ValueError):
         measure.codes_seen([])
+
+
+def recorded_bisection(trip, low, high, steps, ends=False):
+    levels, decisions = [], []
+    if ends:
+        levels += [low, high]
+        decisions += [int(low > trip), int(high > trip)]
+    for _ in range(steps):
+        level = 0.5 * (low + high)
+        levels.append(level)
+        decisions.append(int(level > trip))
+        low, high = (low, level) if level > trip else (level, high)
+    return levels, decisions
+
+
+@pytest.mark.parametrize("trip", [0.0123, -0.0371])
+def test_bisection_trip_known_answer(trip):
+    levels, decisions = recorded_bisection(trip, -0.08, 0.08, 11)
+    assert measure.bisection_trip(levels, decisions, -0.08, 0.08) == pytest.approx(trip, abs=0.51 * 0.16 / 2**11)
+    levels, decisions = recorded_bisection(trip, trip - 0.015, trip + 0.025, 10, ends=True)
+    assert measure.bisection_trip(levels, decisions, trip - 0.015, trip + 0.025, ends=True) == pytest.approx(trip, abs=0.51 * 0.04 / 2**10)
+
+
+@pytest.mark.parametrize("trip", [-0.09, 0.09])
+def test_bisection_trip_outside_fails(trip):
+    levels, decisions = recorded_bisection(trip, -0.08, 0.08, 11)
+    with pytest.raises(ValueError, match="outside"):
+        measure.bisection_trip(levels, decisions, -0.08, 0.08)
+    levels, decisions = recorded_bisection(trip, -0.02, 0.02, 10, ends=True)
+    with pytest.raises(ValueError, match="below" if trip < 0 else "above"):
+        measure.bisection_trip(levels, decisions, -0.02, 0.02, ends=True)
+
+
+def test_bisection_trip_garbled():
+    levels, decisions = recorded_bisection(0.01, -0.08, 0.08, 11)
+    moved = list(levels)
+    moved[4] += 1e-4
+    with pytest.raises(ValueError, match="centre"):
+        measure.bisection_trip(moved, decisions, -0.08, 0.08)
+    flipped = list(decisions)
+    flipped[3] = 1 - flipped[3]
+    with pytest.raises(ValueError):
+        measure.bisection_trip(levels, flipped, -0.08, 0.08)
+    with pytest.raises(ValueError):
+        measure.bisection_trip(levels, [0.5] * len(levels), -0.08, 0.08)
+    with pytest.raises(ValueError):
+        measure.bisection_trip(levels[:-1], decisions, -0.08, 0.08)
+    with pytest.raises(ValueError):
+        measure.bisection_trip(levels, decisions, -0.07, 0.07)
+
+
+def test_sample_sigma():
+    assert measure.sample_sigma([1.0, 3.0]) == pytest.approx(np.sqrt(2))
+    assert measure.sample_sigma([-2.0, 0.0, 2.0, 4.0]) == pytest.approx(np.sqrt(20 / 3))
+    with pytest.raises(ValueError):
+        measure.sample_sigma([1.0])

@@ -46,3 +46,26 @@ def test_bits_to_codes():
     assert records.bits_to_codes(bits, 1.2).tolist() == [5, 6]
     with pytest.raises(records.RecordError):
         records.bits_to_codes(np.array([[0.6]]), 1.2)
+
+
+def test_first_after():
+    assert records.first_after([1.0, 2.0, 3.0], 1.5) == 2.0
+    assert records.first_after([3.0, 1.0], 0.5) == 3.0
+    with pytest.raises(records.RecordError):
+        records.first_after([1.0, 2.0], 2.0)
+
+
+def test_integrate_known_area():
+    time = np.linspace(0, 4, 401)
+    wave = 2 * time
+    assert records.integrate(time, wave, 1.0, 3.0) == pytest.approx(8.0, rel=1e-9)
+    assert records.integrate(time, wave, 0.505, 0.995) == pytest.approx(0.995**2 - 0.505**2, rel=1e-9)
+    assert records.integrate(time, -wave, 1.0, 3.0) == pytest.approx(-8.0, rel=1e-9)
+
+
+def test_integrate_outside_record():
+    time = np.linspace(0, 4, 41)
+    with pytest.raises(records.RecordError):
+        records.integrate(time, time, 3.0, 5.0)
+    with pytest.raises(records.RecordError):
+        records.integrate(time, time, 2.0, 2.0)
