@@ -6,6 +6,8 @@ kickback: signal lines with 15 slices firing, then ladder taps and signal lines 
 
 .param en_copy0=1 en_copy1=0 en_copy2=0 en_copy3=0
 .param block=66
+.csparam short_stop={12.25/fclk}
+.csparam long_stop={(2*block+0.5)/fclk}
 
 * each input is held for a block of cycles, three ladder time constants (3 pF taps) and more
 vinp vinp_source 0 pwl(0 {vincm+0.25*31.25m} {(block+0.3)/fclk} {vincm+0.25*31.25m} {(block+0.3)/fclk+50p} {vincm+3.75*31.25m})
@@ -19,7 +21,7 @@ set wr_singlescale
 set wr_vecnames
 
 * copy 0 of every tap, the conversion's firing pattern; the signal lines settle within a cycle
-tran 100p {12.25/fclk}
+tran 100p $&short_stop
 let vsup = v(vdd)
 let linep = v(xcore.voutp)
 let linen = v(xcore.voutn)
@@ -31,7 +33,7 @@ alterparam en_copy1 = 1
 alterparam en_copy2 = 1
 alterparam en_copy3 = 1
 reset
-tran 100p {(2*block+0.5)/fclk}
+tran 100p $&long_stop
 let vsup = v(vdd)
 let linep = v(xcore.voutp)
 let linen = v(xcore.voutn)
