@@ -44,3 +44,8 @@ build/layout/slice.gds: layout/slice.py
 
 layout-png: build/layout/slice.gds
 	klayout -zz -r layout/slice_png.py -rd gds=$< -rd png=doc/slice_layout.png
+
+.PHONY: crossings
+
+crossings: layout
+	signoff run signoff/crossings/crossings.toml --out build/crossings

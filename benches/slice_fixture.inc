@@ -1,12 +1,13 @@
 * source models of the buffer and ladder around one slice, and clock spine loads
 
 * signal follower output and one signal line
-* the line carries its wire, the follower well and the signal gates of the 59 other comparators
+* the line carries its wire, the follower well and the 59 other slices: their signal gates
+* (265 fF) and their drawn gate tracks (8.7 fF each on the extracted slice)
 .subckt signal_line source line vss rbuffer=70
 rbuffer source line {rbuffer}
 xwire line vss cparasitic c=90f
 xwell line vss cparasitic c=150f
-xgates line vss cparasitic c=265f
+xgates line vss cparasitic c=780f
 .ends signal_line
 
 * ladder tap with its decoupling
