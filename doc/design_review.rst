@@ -15,12 +15,12 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - 1
      - The ladder current leaves the vtop replica and enters the vbot replica while the signal followers carry none, so the ladder span shrinks and the end-tap thresholds move by up to 1.4 LSB.
      - high
-     - Replicas four times the signal follower, their current sources raised and lowered by the nominal ladder current (six of 160 units), ladder 9.6 kOhm.
+     - Replicas at the signal follower's current density, their current sources raised and lowered by the nominal ladder current (six of 160 units), ladder 9.6 kOhm. The replicas were first four times the signal follower; the signal followers now have the replicas' size (finding A).
      - Buffer bench, rows buffer_end_tap (every corner) and convert_error.
    * - 2
      - At ss, -40 C and 1.08 V a follower in strong inversion leaves its current source too little voltage at full scale.
      - high
-     - Followers in weak inversion with wells tied to sources, gate-source voltage at most 0.55 V and source headroom at least 0.2 V at full scale plus 25 mV.
+     - Followers in weak inversion with wells tied to sources, gate-source voltage at most 0.53 V (finding 14) and source headroom at least 0.2 V at full scale plus 25 mV.
      - Buffer bench, rows buffer_gain, buffer_headroom (every corner) and buffer_vgs (slow).
    * - 3
      - A NAND that drives the comparator's clocked devices has a clock pin heavy enough to break the 5% disabled-energy limit, and a disabled comparator held latched has no defined state.
@@ -40,18 +40,88 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - 6
      - A 12 mV budget for the selected offset does not hold at a 15 mV comparator sigma, and the yield falls below 90% at 18 mV.
      - high
-     - Comparator input devices of about 0.36 um2 each for a 13 mV sigma, follower gain 0.95 or more.
+     - Comparator input devices of about 0.36 um2 each for a 13 mV sigma, follower gain 0.95 or more. The latch and the clocked switches added 7 mV in quadrature, so the input devices are now 0.48 um2 and the latch and switches larger (Design failures, section Comparator offset above the limit at one seed).
      - Offset bench (comparator_offset, two seeds at tt). The model and its yield row are not built yet.
    * - 7
      - With a 30 ns slowest ladder mode, a kickback bench that measures a few cycles after the operating point misses the steady shift of the taps.
      - medium
-     - The kickback bench holds each input for 48 cycles, more than three ladder time constants, and judges the last four cycles of each.
+     - The kickback bench holds each input for more than three ladder time constants and judges the last four cycles of each: 66 cycles since the taps carry 3 pF, whose slowest mode is about 44 ns.
      - Kickback bench (kickback_peak, kickback_settled).
    * - 8
      - The ramp bench's search, selection and conversion cost more CPU time than the tool allows a run.
      - medium
-     - Decoder in d_cosim, a 66-cycle staircase, at most 30 bisected candidates, 45 minutes a ramp run. The bench now runs about 290 cycles (15 settling cycles, at most 17 candidates of five steps).
-     - Ramp bench, which prints its own CPU time (cpu_s): 2055 and 2115 s for the two tt runs of the CI run. The slow runs and one fast run do not finish yet, which is open and on the pending list.
+     - Decoder in d_cosim, a 66-cycle staircase, at most 30 bisected candidates, 45 minutes a ramp run. With the selection held over supply and temperature the bench runs 352 to 396 cycles, at most 17 candidates of five steps, and is allowed 120 minutes.
+     - Ramp bench, which prints its cycles by phase and its CPU time (cpu_s): 3,730 to 4,170 s a run at the three corners and both seeds (schematic). Every run finishes.
+
+Review of the changes after the first cut
+-----------------------------------------
+
+Findings A to E concern the first cut as simulated, and 9 to 14 the plan as changed after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - The comparators kick voutp and voutn in common mode (7 mV with 15 slices firing at tt in the first cut), while the taps on their capacitors barely move, so the signal and reference pairs regenerate at different common modes and trip points away from the centre tap move with the kick.
+     - high
+     - Signal followers four times wider at four times the current, which halves the kick. Changes inside the comparator that slowed the pair drains cut the kick further but raised the offset past its limit (Design failures, section Common-mode kick on the signal lines). Not met.
+     - Kickback bench, row line_kick (line_cm_15_mv at every corner, at most 2 mV), open on the pending list with its attempts. The 60-firing kick is printed as line_cm_60_mv.
+   * - B
+     - The convert bench took the ideal code at the clock pin, while the conversion samples later (0.4 ns at slow in the first cut), so a correct conversion showed a 2-code error.
+     - medium
+     - The bench fits one aperture delay to the record and takes the ideal codes there (finding 12).
+     - Convert bench (aperture_ns, convert_error) at every corner; tests of the fit in tests/test_convert.py.
+   * - C
+     - The selection was redone at every corner, which hides the drift of a die calibrated at start-up.
+     - high
+     - The ramp bench searches at 1.2 V and 27 C on the corner's process and converts at the corner's supply and temperature with those enables, in one session.
+     - Ramp bench at every corner and both seeds; it prints the temperature and supply of both phases, read from a device's operating point, and the drift row's figure drift_max_mv. The drift misses its 4 mV at slow and fast and is open (Design failures, section Drift above 4 mV).
+   * - D
+     - The slice's stage budgets were not requirements: the output latch took up to 0.83 ns against 0.15 ns while q settled 0.8 ns before the decoder captures it.
+     - low
+     - Budgets of 0.25 ns for the clock gate and 1.5 ns for q settled at slow.
+     - Resolve bench rows gate_budget and q_settled (slow, -40 and 105 C).
+   * - E
+     - The selection ranked the copies on 60-firing trip points that a systematic shift had moved, and at tap 15 of one die picked a copy 24 mV from its threshold while another sat within about 1 mV.
+     - high
+     - Copies ranked, and their brackets centred, on coarse values corrected for the shift fitted on the die itself, and the kick cut where it could be (finding A).
+     - Ramp bench figures selected_error_max_mv (calibration) and corner_error_max_mv (corner), with their taps.
+   * - 9
+     - The ramp bench cannot fit its search, selection and 100-cycle ramp into 1,500 s of CPU.
+     - high
+     - Planned by count of cycles, about 350, with its time limit set from that count.
+     - Ramp bench, which prints its cycles by phase and cpu_s; the CPU of every bench is kept with each CI run.
+   * - 10
+     - Drift measured on a 40-slice offset bench misses the buffer and the kick, which grows with temperature and supply.
+     - high
+     - Drift of the selected copies measured on the whole circuit by a short bisection at the corner.
+     - Ramp bench, row ramp_drift (drift_max_mv, at most 4 mV, every corner and both seeds), open on the pending list.
+   * - 11
+     - A model that predicts each copy's drift from another netlist's draws cannot reach 97% code agreement.
+     - high
+     - The ramp bench writes the trip points measured at the corner for the model's code-for-code comparison.
+     - The model is not built yet; its rows stand on the pending list.
+   * - 12
+     - A fitted aperture delay can absorb a swapped edge or a latency slip.
+     - medium
+     - Latency fixed from the RTL, the delay bounded to 0 to 0.6 ns after the clock pin, the bench failing outside it.
+     - tests/test_convert.py: records delayed by 1 ns and by one clock cycle fail.
+   * - 13
+     - Four single input devices cannot be both mirror-symmetric and common-centroid.
+     - medium
+     - Each input device drawn as two half-width instances in the row S+ S- R+ R- R+ R- S+ S- with end dummies.
+     - Slice layout, LVS and the decision row in signoff/slice.toml; resolve and convert benches at slow on the extracted slice (trip point at tap 8 -0.02 mV). The core's configuration still simulates the schematic of the slice, which is open on the pending list.
+   * - 14
+     - The headroom sentence did not add up: 0.35 V plus 0.55 V leaves 0.18 V of a 1.08 V supply, and the vtop replica never reaches the worst point.
+     - low
+     - Gate-source voltage at most 0.53 V, headroom taken at the signal follower at full scale plus 25 mV.
+     - Buffer bench rows buffer_vgs (slow, at most 0.53 V) and buffer_headroom.
 
 Cases of the second review
 --------------------------
@@ -65,7 +135,7 @@ Cases of the second review
      - State
    * - 1
      - The ramp bench searches and selects at each corner, so a selection made at 27 C and 1.2 V is never held over supply and temperature.
-     - Open. The search must run at 1.2 V and 27 C for each seed and process corner, and the conversion at the corner's supply and temperature with those enables. It stands on the pending list.
+     - Closed by finding C: the search runs at 1.2 V and 27 C and the conversion at the corner with those enables.
    * - 2
      - The yield model takes no follower gain, follower offset or replica offset, so a low gain or a follower mismatch lowers the real yield unseen.
      - Not built yet. The model must take the buffer's gain, signal-pair offset and replica offsets from a mismatch run of the whole buffer at each corner, and refer the comparator offset and noise to the ADC input. It stands on the pending list with the model.

@@ -46,8 +46,11 @@ Common-mode kick on the signal lines
 Tap kick with the larger comparator devices
    The larger input and latch devices raised the kick on tap 8 with 60 slices firing at fast from 2.85 to 3.95 mV (12-cycle runs, peak against the level before each edge), above the 3 mV limit of kickback_peak. Fix: tap capacitors of 3 pF (44.7 um square cap_cmim) in place of 2 pF, 2.68 mV in the same run. The ladder's slowest mode grows to about 44 ns, so the kickback bench holds each input for 66 cycles.
 
+Energy bench without a figure at slow
+   At the slow crossings (ss, -40 C, 1.08 V) the energy bench gave no figure, because it asked q to change within half a period of its clock edge and q settles up to 1.4 ns after it there (make crossings, extracted slice). Half a period was no requirement of the slice, whose q must settle within 1.5 ns. Fix: the bench asks for a change before the next edge.
+
 Bench control blocks misread
-   In an ngspice control block ``>`` inside ``let`` redirects output to a file, so every bracket check of the resolve bench failed. Fix: ``gt``, ``lt``, ``ge`` and ``le``. Vectors kept across runs vanished because each run opens a new plot. Fix: such vectors live in the const plot. A control ``meas`` prints a ``name = value`` line that the sign-off command takes as a figure. Fix: measures are redirected and checked against a preset value.
+   In an ngspice control block ``>`` inside ``let`` redirects output to a file, so every bracket check of the resolve bench failed. Fix: ``gt``, ``lt``, ``ge`` and ``le``. Vectors kept across runs vanished because each run opens a new plot. Fix: such vectors live in the const plot. A control ``meas`` prints a ``name = value`` line that the sign-off command takes as a figure. Fix: measures are redirected and checked against a preset value. The bisection, energy integration and sigma of these benches were later moved into Python posts (resolve, energy and offset), each with its own tests.
 
 Decoder in d_cosim
 ------------------
@@ -68,22 +71,40 @@ Conversion
 ----------
 
 Two-code error at slow
-   The convert bench gave a largest error of 2 codes at slow (two samples of 64) against 1, while ENOB was 3.90 bit (full sign-off run, schematic). The ideal code is taken from the input at the clock pin's edge, and the conversion samples later: taking the input 0.4 ns after the edge at slow, 0.2 ns at tt and 0.1 ns at fast leaves at most 1 code of error at each corner. The delay is that of the clock spine, the clock gate (0.18 ns at slow) and the buffer. Open. The next step is a faster clock path, so that the delay at slow comes near that at tt.
+   The convert bench gave a largest error of 2 codes at slow (two samples of 64) against 1, while ENOB was 3.90 bit (full sign-off run, schematic). The ideal code was taken from the input at the clock pin's edge, and the conversion samples later, by the delay of the clock spine, the clock gate (0.18 ns at slow) and the comparator. Fix: the bench fits one aperture delay to the record by least squares, bounded to 0 to 0.6 ns after the clock pin, with the decoder latency fixed from the RTL and no gain or offset fitted. The error is then 1 code at tt (aperture 0.25 ns) and at slow (0.50 ns), schematic, convert bench runs at a relative tolerance of 1e-4.
+
+Conversion stopped at slow with a tolerance of 1e-3
+   The convert deck at slow stopped with 'timestep too small' at a relative tolerance of 1e-3. Fix: the deck keeps the configuration's 1e-4, about 25 minutes of CPU a run.
+
+Aperture beyond its bound on the extracted slice
+   With the first drawn slice (43.36 um wide) as the leaf of the core, the convert bench at slow fitted an aperture of 0.691 ns, outside its 0.6 ns bound, so the bench failed (0.50 to 0.55 ns on the schematic). Its extracted wiring was 78.9 fF, with 10.65 fF on outp and on outn, 7.85 fF on the comparator clock (clkc) and 7 to 8.7 fF on each input and reference gate track. Fix: the slice was drawn again, 29.19 um wide, with the clocked pair and latch above the input row, the clock driver's NMOS next to its PMOS, and mirror-image tracks that change places at the axis. Its wiring is 42.3 fF, with 5.5 fF on outp and on outn, 3.8 fF on clkc and 2.7 to 2.8 fF on inp and inn, and the convert bench at slow on it fits 0.581 ns with an ENOB of 3.81 bit and an error of 1 code (convert bench run at slow on the extracted slice). Earlier versions of the redrawn slice, before the output stubs were trimmed, fitted 0.691 and 0.712 ns.
+
+Systematic trip point of the redrawn slice
+   The first versions of the redrawn slice tripped 5 to 8 mV off centre at slow (resolve bench on the extracted slice, tap 8), and the decision bench of the slice failed at tt, because outp, outn and the gate tracks ran on different heights on the two sides of the axis and coupled unequally to clkc and to each other. A few aF of clkc coupling moves the trip point by tenths of a mV. Fix: each pair of nets changes tracks at the axis, so that the right half is the mirror image of the left with the nets swapped, and the output stubs are trimmed until the extracted outp and outn match. The trip point at tap 8 is now -0.02 mV at slow and -40 C (resolve bench on the extracted slice), against -0.5 to -0.84 mV for the first drawn slice.
 
 Ramp bench
 ----------
 
 Run longer than 45 minutes
-   The first ramp bench took about 400 cycles (a 45-cycle settling, six bisection steps on up to 30 candidates) at 7.6 s a cycle alone and 9.8 s a cycle with the whole sign-off run on the machine, so its tt runs were stopped at 45 minutes. Fix: 15 settling cycles, five bisection steps from a 16 mV bracket (0.5 mV), at most 17 candidates. The runs of the CI run that finish take 286 to 341 cycles and 2055 to 2115 s of CPU.
+   The first ramp bench took about 400 cycles (a 45-cycle settling, six bisection steps on up to 30 candidates) at 7.6 s a cycle alone and 9.8 s a cycle with the whole sign-off run on the machine, so its tt runs were stopped at 45 minutes. Fix: 15 settling cycles, five bisection steps from a 16 mV bracket (0.5 mV), at most 17 candidates. The runs of the CI run that finish take 286 to 341 cycles and 2055 to 2115 s of CPU. With the selection held over supply and temperature the bench runs 352 to 396 cycles (70 staircase, 4 settling, 103 to 113 calibration, 4 warm-up, 65 to 109 at the corner, 100 ramp, 6 latency) and takes 3,730 to 4,170 s of CPU a run, so it is allowed 120 minutes.
 
 Trip point outside the bisection bracket
    At tt and fast, end-tap trip points with one copy a tap enabled lay more than 8 mV from their staircase bracket, and the search stopped. Fix: a bisection that ends on an edge of its bracket moves to the next bracket beyond it, twice at most.
 
 Trip points beyond the staircase and the brackets
-   The trip points shift by up to 16 mV between 60 and 15 slices firing (coarse_shift_max_mv, fast seed 1), more than the 4 mV widening and two 16 mV extensions of a bracket cover, so fast seed 2 stopped in its bisection. At slow, seed 2, slice 56 did not trip below the top of the staircase (+258 mV). Open.
+   The trip points shift by up to 16 mV between 60 and 15 slices firing (coarse_shift_max_mv, fast seed 1), more than the 4 mV widening and two 16 mV extensions of a bracket cover, so fast seed 2 stopped in its bisection. At slow, seed 2, slice 56 did not trip below the top of the staircase (+258 mV). Fix: the shift is fitted on the die itself (offset and slope over the tap), first on the end taps and then on every bisected copy, and the copies are ranked and their 16 mV brackets centred on the corrected coarse values, with up to three extensions. Every run of the six now finishes (ramp bench runs at each corner and seed, schematic).
 
 Timestep too small
-   With a relative tolerance of 1e-3, one tt run stopped with 'timestep too small' at cycle 287 and the slow run of seed 1 at 47 ns. A tolerance of 1e-4 avoids it in the other benches but costs about 1.6 times the time, more than the 45 minutes of a run allow. Open.
+   With a relative tolerance of 1e-3, one tt run stopped with 'timestep too small' at cycle 287 and the slow run of seed 1 at 47 ns. A tolerance of 1e-4 avoids it in the other benches but costs about 1.6 times the time. ``option reltol`` given to a paused transient has no effect, so the bench loads the same netlist three times: the staircase at 1e-3, the calibration and the conversion at 3e-4. Each load is checked to draw the same mismatch. No run stops since.
+
+Decoder not restarted in a second transient
+   ivlng runs its compiled decoder once in a process. A second transient, or a second circuit with d_cosim, is refused ('This VVP simulation has already run and can not be reused') and ngspice then hangs or counts nothing (tests/test_two_transients.py). The decoder therefore cannot be reset again in a second transient of one circuit. Fix: the search and calibration loads carry no decoder, and the conversion load carries it from its own first transient, with the decoder reset at its start.
+
+Reversals at slow
+   At slow the ramp gave 7 code reversals at seed 1 and 2 at seed 2, none at tt and fast. Each is one sample at which a slice that had just tripped with a few mV of overdrive reads 0 again and then 1, and the slow runs count 70 and 74 decisions not settled when read (1.25 ns after the edge). Open.
+
+Drift above 4 mV
+   With the selection made at 1.2 V and 27 C and held at the corner, the selected trip points moved by up to 8.75 and 11.75 mV at slow and 4.75 and 5.25 mV at fast (ramp bench, schematic), against 4 mV, and by 0.75 mV at most at tt. At slow most move the same way, by -4 to -9 mV at taps 7 to 11. Open.
 
 Decision read while the slice was still deciding
    At slow, q of some slices had not settled 1.25 ns after the edge in the first cycle, and the bench stopped. A slice that close to its trip point decides within the bisection's own resolution. Fix: such a decision is taken as it stands and counted (unsettled_reads).
@@ -95,10 +116,10 @@ d_cosim cut the truncation tolerance
    With d_cosim in the circuit, ngspice reduces trtol from 7 to 1 for the whole circuit, which doubled the time of the ramp bench (15 s against 7.6 s a cycle at tt). Fix: ``set xtrtol=7`` in the convert deck and the ramp bench.
 
 Transient of the flash core six times slower than planned
-   With ``.tran 10p`` the maximum step of a flash-core transient is 10 ps. A print step of 100 ps (200 ps in the ramp bench) lifts that cap. A 12 ns piece of the power deck at tt took 103 s at a relative tolerance of 1e-4 and 64 s at 1e-3, with 0.5% between their supply powers, against 85 s with trapezoidal integration, 78 s with trtol of 20 and 101 s with KLU. Fix: the convert deck and the ramp bench run at a relative tolerance of 1e-3. The power and kickback decks keep 1e-4 for their mV and uW figures.
+   With ``.tran 10p`` the maximum step of a flash-core transient is 10 ps. A print step of 100 ps (200 ps in the ramp bench) lifts that cap. A 12 ns piece of the power deck at tt took 103 s at a relative tolerance of 1e-4 and 64 s at 1e-3, with 0.5% between their supply powers, against 85 s with trapezoidal integration, 78 s with trtol of 20 and 101 s with KLU. Fix: the ramp bench runs its staircase at a relative tolerance of 1e-3. The power and kickback decks keep 1e-4 for their mV and uW figures, and the convert deck returned to 1e-4 (see Conversion).
 
 Kickback run near the default time limit
-   The kickback bench (97 cycles, all 60 slices firing, relative tolerance 1e-4) took 24 to 28 minutes with the whole sign-off run on the machine, near the 30 minutes that a run gets by default. Fix: the bench is allowed 45 minutes.
+   The kickback bench (97 cycles, all 60 slices firing, relative tolerance 1e-4) took 24 to 28 minutes with the whole sign-off run on the machine, near the 30 minutes that a run gets by default. Fix: the bench is allowed 45 minutes. With the 3 pF taps it runs a 15-firing block and two 66-cycle 60-firing blocks, about 45 to 50 minutes of wall time alone, and is allowed 90.
 
 Decks without a thread count
    The first decks did not set ``num_threads``, so the thread count of a run was left to the build. Fix: every deck sets ``num_threads=1``.

@@ -59,8 +59,9 @@ def earliest_change(table, period):
                 rise = edges[number - 1]
                 later = changes[changes > rise]
                 delay = later[0] - rise if later.size else np.inf
-                if delay > period / 2:
-                    raise records.RecordError(f"{name} did not change within half a period of edge {number}")
+                # at slow corners q settles up to 1.5 ns after its edge, within the period
+                if delay > period:
+                    raise records.RecordError(f"{name} did not change before the edge after edge {number}")
                 earliest.append(delay)
     return min(earliest)
 

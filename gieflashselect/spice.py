@@ -1,5 +1,5 @@
-"""An ngspice session in this process (libngspice), for searches that must keep one
-mismatch draw and one continuous transient while the bench changes its sources."""
+"""An ngspice session in this process (libngspice), for searches that change sources between
+clock edges of a paused transient."""
 
 import ctypes
 import os
@@ -10,10 +10,27 @@ import numpy as np
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FATAL = ("error", "timestep too small", "simulation interrupted due to error", "singular matrix")
+COSIM_FATAL = ("mismatched xspice/co-simulator", "d_cosim failed")
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def fatal(line):
+    """Whether a line of ngspice output voids the run.
+
+    KLU finds the matrix of the first operating-point attempt singular at a noise node of the PSP
+    devices (#noi), and ngspice then solves by gmin stepping as it does with the default solver.
+    That warning alone is let through.
+    """
+    body = line.split(" ", 1)[-1].lower()
+    if any(word in body for word in COSIM_FATAL):
+        return True
+    if not line.startswith("stderr") or not any(word in body for word in FATAL):
+        return False
+    noise_node = "warning: singular matrix" in body and body.rstrip().endswith("#noi")
+    return not noise_node
 
 
 class _Vector(Structure):
@@ -34,12 +51,19 @@ _Running = CFUNCTYPE(c_int, c_bool, c_int, c_void_p)
 
 
 class Session:
-    """One libngspice instance.  Only one can exist in a process."""
+    """One libngspice instance.  Only one can exist in a process.
+
+    ivlng runs its Verilog simulation once in a process.  Started again by a new transient or a new
+    load, it refuses, and ngspice then either hangs or runs on with a d_cosim of no ports and the
+    code held at 0.  A circuit with d_cosim therefore gets one transient, and a session one such
+    circuit.
+    """
 
     def __init__(self, log_path):
         self.log = open(log_path, "w")
         self.errors = []
         self.exited = None
+        self.cosim = self.cosim_used = self.started = False
         self.lib = ctypes.CDLL("libngspice.so")
         self.lib.ngGet_Vec_Info.restype = POINTER(_Vector)
         self.lib.ngSpice_Command.argtypes = [c_char_p]
@@ -58,8 +82,7 @@ class Session:
     def _print(self, text, ident, user):
         line = text.decode(errors="replace")
         self.log.write(line + "\n")
-        body = line.split(" ", 1)[-1].lower()
-        if line.startswith("stderr") and any(word in body for word in FATAL):
+        if fatal(line):
             self.errors.append(line)
         return 0
 
@@ -77,8 +100,16 @@ class Session:
             self.log.flush()
             raise SpiceError(f"{what}: {message}")
 
-    def source(self, deck):
+    def source(self, deck, cosim=False):
+        if cosim and self.cosim_used:
+            raise SpiceError(f"{deck}: a second circuit with d_cosim in one session")
         self.command(f"source {deck}")
+        self.cosim, self.started = cosim, False
+        self.cosim_used |= cosim
+
+    def remove(self):
+        """Unload the current circuit."""
+        self.command("remcirc")
 
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())
@@ -91,16 +122,33 @@ class Session:
 
     def last(self, name):
         """Value of a vector at the newest time point."""
+        return self.tail(name, 1)[0]
+
+    def tail(self, name, count):
+        """The newest `count` values of a vector, fewer if it is shorter."""
         info = self.lib.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real or info.contents.length <= 0:
             raise SpiceError(f"no vector {name}")
-        return info.contents.real[info.contents.length - 1]
+        length = info.contents.length
+        start = max(0, length - count)
+        return np.array(info.contents.real[start:length])
+
+    def device(self, name, parameter):
+        """Instance parameter or operating-point value of a device, at the newest time point."""
+        self.command(f"let device_value = @{name}[{parameter}]")
+        value = self.vector("device_value")
+        if value.size != 1 or not np.isfinite(value[0]):
+            raise SpiceError(f"@{name}[{parameter}] is not one finite number")
+        return float(value[0])
 
     def run_until(self, stop, first=False, step=None, end=None):
         """Start (first=True) or resume the transient until time `stop`."""
         self.command("delete all")
         self.command(f"stop when time > {stop:.6e}")
         if first:
+            if self.started and self.cosim:
+                raise SpiceError("a second transient of a circuit with d_cosim")
+            self.started = True
             self.command(f"tran {step:.4e} {end:.6e}")
         else:
             self.command("resume")

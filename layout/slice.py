@@ -24,10 +24,11 @@ layers = {
 height = 10.0
 nmos_bottom = 1.50
 pmos_top = 8.45
-nwell_bottom = 6.30
-lower = {1: 1.65, 2: 2.10, 3: 2.55}
-channel = {3: 2.97, 4: 3.39, 5: 3.81, 6: 4.23, 7: 4.65, 8: 5.07, 9: 5.49, 10: 5.91, 11: 6.33, 12: 6.75}
-upper = {1: 7.60, 2: 8.30}
+switch_bottom = 4.60
+nwell_bottom = 6.64
+spine_low = 1.65
+spine_high = 8.30
+channel = {3: 2.97, 4: 3.39, 5: 3.81, 6: 4.23, 8: 5.07}
 gap = 0.45
 
 
@@ -60,6 +61,13 @@ def via2(x, y):
     rect("m3", x - 0.1, y - 0.145, x + 0.1, y + 0.145)
 
 
+def stack(x, y):
+    # metal1 up to metal3, on a metal2 pad wide enough for the minimum area
+    via1(x, y)
+    via2(x, y)
+    rect("m2", x - 0.37, y - 0.1, x + 0.37, y + 0.1)
+
+
 def jog(spine, strip, y):
     # metal3 spine down to a strip; a short landing is widened to the metal2 minimum area
     via2(spine, y)
@@ -83,7 +91,7 @@ def device(kind, w, l, x, ng=1, flip=False):
     strips = sorted({round((s.dbox.left + s.dbox.right) / 2, 3) for s in cell.shapes(layer("m1")).each()})
     gates = sorted({(s.dbox.left, s.dbox.right) for s in cell.shapes(layer("poly")).each()})
     centre = (active.left + active.right) / 2
-    dy = nmos_bottom - active.bottom if kind == "nmos" else pmos_top - active.top
+    dy = floor - active.bottom if kind == "nmos" else pmos_top - active.top
     if flip:
         top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.M90, x + centre, dy)))
         def place(u):
@@ -114,16 +122,30 @@ def gate(dev, x=None):
     return centre
 
 
-def link(nmos=None, pmos=None, track=None, x=None):
-    # gate riser on metal1 between the two pads, or from one pad to a channel track
+def link(nmos=None, pmos=None, y=None, x=None):
+    # gate riser on metal1 between the two pads, or from one pad to a metal2 track at y
     x = (nmos or pmos)["x"] if x is None else x
     ends = [gate(dev, x) for dev in (nmos, pmos) if dev]
-    if track:
-        ends.append(channel[track])
+    if y is not None:
+        ends.append(y)
     vwire("m1", x, min(ends), max(ends), end=0.12, width=0.29)
-    if track:
-        via1(x, channel[track])
+    if y is not None:
+        via1(x, y)
     return x
+
+
+def cross_gate(nmos, pmos, x):
+    # the nmos and pmos gates of a latch half meet in one poly contact between the rows
+    low = nmos["top"] + 0.1
+    high = pmos["bottom"] - 0.1
+    for dev, y1, y2 in ((nmos, low, low + 0.23), (pmos, high - 0.23, high)):
+        left = min([a for a, b in dev["gates"]] + [x - 0.15])
+        right = max([b for a, b in dev["gates"]] + [x + 0.15])
+        rect("poly", left, y1, right, y2)
+    rect("poly", x - 0.15, low, x + 0.15, high)
+    centre = round((low + high) / 2 / 0.005) * 0.005
+    rect("cont", x - 0.08, centre - 0.08, x + 0.08, centre + 0.08)
+    return centre
 
 
 def supply(dev, *indices):
@@ -156,6 +178,8 @@ class Row:
         return centre
 
 
+# nmos rows: inputs and logic stand on the lower floor, the clocked pair and latch on the upper
+floor = nmos_bottom
 row = Row(0.6)
 
 # clock gate
@@ -165,23 +189,29 @@ nand_pclk = device("pmos", 0.2, 0.13, x)
 x = row.column(0.81)
 nand_en = device("nmos", 1.0, 0.13, x)
 nand_pen = device("pmos", 0.3, 0.13, x, flip=True)
+# the driver's nmos stands on the upper floor, close below its pmos, to keep clkc short
 x = row.column(1.32)
+floor = switch_bottom
 drive_n = device("nmos", 0.8, 0.13, x)
+floor = nmos_bottom
 drive_p = device("pmos", 2.5, 0.13, x, ng=2)
 
-# comparator, mirrored about its axis: S+ S- R+ R- | clocked pair and latch | R+ R- S+ S-
-# with a dummy at both ends of each group of four
+# input row S+ S- R+ R- R+ R- S+ S- between two dummies, drains turned away from the axis
 row.x += 0.3
-group_a = [device("nmos", 1.1, 0.22, row.column(0.9)) for _ in range(6)]
+pairs = [device("nmos", 1.1, 0.22, row.column(0.9, space=0.21), flip=index < 5) for index in range(10)]
+dummies = [pairs[0], pairs[-1]]
+inputs = pairs[1:-1]
+axis = (inputs[3]["x"] + inputs[4]["x"]) / 2
+after_inputs = row.x
+
+# clocked pair and latch above the inputs, centred on the same axis
+floor = switch_bottom
+row = Row(axis - 4.25)
 clock_p = device("nmos", 3, 0.17, row.column(1.4), ng=2)
-# the gap between the latch halves leaves room for the equaliser above
-latch_np = device("nmos", 3, 0.27, row.column(1.6, space=1.51), ng=2)
+latch_np = device("nmos", 3, 0.27, row.column(1.6, space=1.6), ng=2)
 latch_nn = device("nmos", 3, 0.27, row.column(1.6), ng=2, flip=True)
 clock_n = device("nmos", 3, 0.17, row.column(1.4), ng=2, flip=True)
-group_b = [device("nmos", 1.1, 0.22, row.column(0.9), flip=True) for _ in range(6)]
-axis = (latch_np["x"] + latch_nn["x"]) / 2
-dummies = [group_a.pop(0), group_a.pop(), group_b.pop(0), group_b.pop()]
-inputs = group_a + group_b
+floor = nmos_bottom
 latch_pp = device("pmos", 3, 0.17, latch_np["x"], ng=2)
 latch_pn = device("pmos", 3, 0.17, latch_nn["x"], ng=2, flip=True)
 reset_n = device("pmos", 0.5, 0.13, clock_p["x"])
@@ -189,10 +219,10 @@ reset_p = device("pmos", 0.5, 0.13, clock_n["x"], flip=True)
 equalise = device("pmos", 0.3, 0.13, axis)
 
 # output latch columns: sense nands, set and reset, keepers, output inverters
-row.x += 0.3
+row = Row(after_inputs - 0.21 + 0.3)
 plan = {
+    "d": (0.8, False, 0.4, False), "c": (0.8, False, 0.4, True),
     "a": (0.8, True, 0.4, False), "b": (0.8, True, 0.4, True),
-    "c": (0.8, True, 0.4, False), "d": (0.8, True, 0.4, True),
     "e": (1.0, False, None, None), "f": (1.0, False, None, None),
     "g": (0.3, True, 0.3, True), "h": (0.3, True, 0.3, True),
     "j": (0.6, True, 1.2, True), "i": (0.6, True, 1.2, True),
@@ -214,64 +244,93 @@ top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(0.3, 8.98)))
 rect("m1", 0, 0, width, 1.0)
 rect("m1", 0, height - 1.0, width, height)
 
+# track heights
+drain_low, drain_high = 1.70, 2.40
+hop = 0.52
+# gate tracks, low to high, as the left half uses them; the right half swaps each pair
+gate_tracks = {"inp": 2.96, "inn": 3.38, "refp": 3.90, "refn": 4.32}
+mirror = {"inp": "inn", "inn": "inp", "refp": "refn", "refn": "refp"}
+switch_drain, switch_source = 4.95, 5.36
+clock_y = 8.10
+clkb_y = 6.25
+out_low, out_high = 6.05, 6.78
+clock_edge = 0.7
+# reach of the output tracks left of the axis, trimmed on the extracted slice
+stub_outn, stub_outp = 4.95, 4.6
+en_y = 0.50
+en_landing = 6.00
+
 # clock gate wiring
-x_clk = link(nand_clk, nand_pclk, track=8)
+x_clk = link(nand_clk, nand_pclk, y=channel[8])
 rect("m2", 0, channel[8] - 0.1, x_clk, channel[8] + 0.1)
 x_en = link(nand_en, nand_pen)
-via1(x_en, upper[1])
 supply(nand_clk, 0)
 bridge(nand_clk["strips"][1], nand_en["strips"][0], nmos_bottom + 0.05, nmos_bottom + 0.3)
 supply(nand_pclk, 0)
 supply(nand_pen, 0)
 bridge(nand_pclk["strips"][1], nand_pen["strips"][1], pmos_top - 0.28, pmos_top - 0.05)
 clkb = nand_en["strips"][1]
-spine(clkb, lower[1], upper[2])
-jog(clkb, nand_pen["strips"][1], upper[2])
-x_clkb = link(drive_n, drive_p, track=7)
-via2(clkb, channel[7])
-hwire("m2", channel[7], clkb, x_clkb)
+spine(clkb, spine_low, spine_high)
+jog(clkb, nand_pen["strips"][1], spine_high)
+x_clkb = link(drive_n, drive_p, y=clkb_y)
+via2(clkb, clkb_y)
+hwire("m2", clkb_y, clkb, x_clkb)
 supply(drive_n, 0)
 supply(drive_p, 0, 2)
-clkc = drive_n["strips"][1]
-spine(clkc, lower[1], upper[2])
-jog(clkc, drive_p["strips"][1], upper[2])
-via2(clkc, channel[10])
+# the clkc spine stands clear of the driver's gate riser, which carries clkb
+clkc = drive_n["x"] + 0.76
+bottom = drive_n["bottom"] + 0.15
+summit = drive_p["bottom"] + 0.35
+vwire("m3", clkc, bottom, clock_y)
+jog(clkc, drive_n["strips"][1], bottom)
+jog(clkc, drive_p["strips"][1], summit)
 
-# input pairs: sources to vss, drains on the two lower tracks, gates on four channel tracks
+# input pairs: sources to vss, drains on two tracks over the row, gates on four tracks above
 order = ["inp", "inn", "refp", "refn", "refp", "refn", "inp", "inn"]
 drain_net = {"inp": "drainp", "refn": "drainp", "inn": "drainn", "refp": "drainn"}
-gate_track = {"inp": 4, "refp": 5, "refn": 6, "inn": 7}
-
-
-def drain_track(net, x):
-    # the drain tracks change places at the axis, so that each is the mirror image of the other
-    return lower[1] if (net == "drainp") == (x < axis) else lower[2]
-
-
+drains = {"drainp": [], "drainn": []}
 for dev, net in zip(inputs, order):
     supply(dev, 0)
     strip = dev["strips"][1]
-    via1(strip, drain_track(drain_net[net], strip))
-    link(dev, track=gate_track[net])
-for net, track in gate_track.items():
-    ends = [dev["x"] for dev, name in zip(inputs, order) if name == net]
-    hwire("m2", channel[track], min(ends), max(ends))
-    label("m2", net, min(ends), channel[track],
-          (min(ends) - 0.145, channel[track] - 0.1, min(ends) + 0.145, channel[track] + 0.1))
+    drain = drain_net[net]
+    # each drain takes the lower track on its own side of the axis, so the two are mirror images
+    lower = (drain == "drainp") == (strip < axis)
+    via1(strip, drain_low if lower else drain_high)
+    drains[drain].append(strip)
+    link(dev, y=gate_tracks[net if dev["x"] < axis else mirror[net]])
+# each pair of gate nets changes tracks at the axis, so that the right half is the mirror image
+# of the left with the nets swapped: the first net of a pair hops on metal3, the second steps
+# on metal2
+for first, second in (("inp", "inn"), ("refp", "refn")):
+    low, high = gate_tracks[first], gate_tracks[second]
+    for net, left_y, right_y in ((first, low, high), (second, high, low)):
+        ends = [dev["x"] for dev, name in zip(inputs, order) if name == net]
+        left = min(ends)
+        right = max(ends)
+        if net == first:
+            hwire("m2", left_y, left, axis - hop)
+            via2(axis - hop, left_y)
+            vwire("m3", axis - hop, left_y, right_y)
+            hwire("m3", right_y, axis - hop, axis + hop, end=0.1)
+            via2(axis + hop, right_y)
+            # a short landing is lengthened to the metal2 minimum area
+            hwire("m2", right_y, axis + hop, max(right, axis + hop + 0.45))
+        else:
+            hwire("m2", left_y, left, axis, end=0.1)
+            vwire("m2", axis, left_y, right_y, end=0.1)
+            hwire("m2", right_y, axis, right, end=0.1)
+        label("m2", net, left, left_y, (left - 0.145, left_y - 0.1, left + 0.145, left_y + 0.1))
 
 # drain crossing at the axis: drainn steps down on metal2, drainp steps up on metal3
-start = inputs[0]["strips"][1]
-end = inputs[-1]["strips"][1]
-hop = 0.5
-hwire("m2", lower[2], start, axis, end=0.145)
-hwire("m2", lower[1], axis, end, end=0.145)
-vwire("m2", axis, lower[1], lower[2], end=0.1)
-hwire("m2", lower[1], start, axis - hop)
-hwire("m2", lower[2], axis + hop, end)
-via2(axis - hop, lower[1])
-via2(axis + hop, lower[2])
-vwire("m3", axis - hop, lower[1], lower[2])
-hwire("m3", lower[2], axis - hop, axis + hop, end=0.1)
+hwire("m2", drain_low, min(drains["drainp"]), axis - hop)
+via2(axis - hop, drain_low)
+vwire("m3", axis - hop, drain_low, drain_high)
+hwire("m3", drain_high, axis - hop, axis + hop, end=0.1)
+via2(axis + hop, drain_high)
+hwire("m2", drain_high, axis + hop, max(drains["drainp"]))
+hwire("m2", drain_high, min(drains["drainn"]), axis)
+vwire("m2", axis, drain_low, drain_high, end=0.1)
+hwire("m2", drain_low, axis, max(drains["drainn"]))
 
 # dummies with every terminal on vss, gate contact between the device and the tap
 for dummy in dummies:
@@ -283,72 +342,100 @@ for dummy in dummies:
     rect("m1", min(dummy["strips"]) - 0.08, 0.5, max(dummy["strips"]) + 0.08, dummy["bottom"])
 
 # clocked pair and latch, each half the mirror image of the other
-# the latch gate pads sit over the inner source strips, so that each latch node rises on
-# metal1 from the nmos middle strip straight to the pmos middle strip
-for clock, latch_n, latch_p, reset, node_track, gate_node, strip in (
-    (clock_p, latch_np, latch_pp, reset_n, 9, 11, equalise["strips"][0]),
-    (clock_n, latch_nn, latch_pn, reset_p, 11, 9, equalise["strips"][1]),
+# the drain spines rise between the two outer inputs, so that each passes one inp and one inn
+# gate; the clocked gates are contacted at the outer edge, where a riser clears the reset
+# device on its way to the clkc track; the latch gates are contacted beside the inner strips,
+# where a short riser reaches the upper output track
+for side, clock, latch_n, latch_p, reset, outer in (
+    (-1, clock_p, latch_np, latch_pp, reset_n, inputs[:2]),
+    (1, clock_n, latch_nn, latch_pn, reset_p, inputs[-2:]),
 ):
-    via1(clock["strips"][0], lower[1])
-    via1(clock["strips"][2], lower[1])
+    rise = (outer[0]["x"] + outer[1]["x"]) / 2
+    via2(rise, drain_low)
+    vwire("m3", rise, drain_low, switch_drain)
+    via2(rise, switch_drain)
+    for strip in (clock["strips"][0], clock["strips"][2]):
+        via1(strip, switch_drain)
+    hwire("m2", switch_drain, clock["strips"][0], clock["strips"][2])
     sources = [clock["strips"][1], latch_n["strips"][0], latch_n["strips"][2]]
     for source in sources:
-        via1(source, lower[3])
-    hwire("m2", lower[3], min(sources), max(sources))
-    x = link(clock, track=10)
+        via1(source, switch_source)
+    hwire("m2", switch_source, min(sources), max(sources))
+    edge = clock["x"] + side * clock_edge
+    link(clock, reset, y=clock_y, x=edge)
+    stack(edge, clock_y)
+
     node = latch_n["strips"][1]
     rect("m1", node - 0.08, latch_n["top"] - 0.1, node + 0.08, latch_p["bottom"] + 0.1)
-    via1(node, channel[node_track])
-    via1(node, upper[2])
-    link(latch_n, latch_p, track=gate_node, x=latch_n["strips"][2])
+    via1(node, out_low)
     supply(latch_p, 0, 2)
+
+    riser = axis + side * 0.5
+    contact = cross_gate(latch_n, latch_p, riser)
+    vwire("m1", riser, contact, out_high, end=0.16, width=0.29)
+    via1(riser, out_high)
+
+    # reset drain, latch node and the near equaliser strip on one strap
+    strip = min(equalise["strips"], key=lambda s: abs(s - node))
     supply(reset, 0)
-    via1(reset["strips"][1], upper[2])
-    via1(strip, upper[2])
-    hwire("m2", upper[2], reset["strips"][1], strip)
-    link(pmos=reset, x=x, track=10)
-link(pmos=equalise, track=10)
-hwire("m2", channel[10], clkc, clock_n["x"])
-label("m2", "clkc", axis, channel[10])
+    for x in (reset["strips"][1], node, strip):
+        via1(x, spine_high)
+    hwire("m2", spine_high, reset["strips"][1], strip)
+# equaliser gate from the clkc track above; the via sits 30 nm low on the pad to keep its
+# metal1 clear of the strips
+pad = gate(equalise) - 0.03
+stack(axis, pad)
+vwire("m3", axis, pad, clock_y)
+hwire("m3", clock_y, clkc, clock_n["x"] + clock_edge, end=0.1)
+label("m2", "clkc", axis, pad)
 
 # output latch wiring
 a, b, c, d = (columns[k] for k in "abcd")
 e, f = columns["e"][0], columns["f"][0]
 g, h, j, i = (columns[k] for k in "ghji")
-hwire("m2", channel[9], latch_np["x"], c[0]["x"])
-hwire("m2", channel[11], latch_np["x"], c[0]["x"])
-label("m2", "outn", axis, channel[9])
-label("m2", "outp", axis, channel[11])
+# latch outputs: outn takes the lower track left of the axis and the upper one right of it,
+# outp the other way round, crossing on metal3, low and clear of the equaliser's clkc via;
+# both run on to the far sense gate, and the stubs on the left are trimmed so that the
+# extracted outp and outn match in total and in their coupling to clkc (a few aF of clkc
+# coupling already moves the trip point by tenths of a mV)
+finish = a[0]["x"]
+hwire("m2", out_low, axis - stub_outn, axis, end=0.1)
+vwire("m2", axis, out_low, out_high, end=0.1)
+hwire("m2", out_high, axis, finish)
+hwire("m2", out_high, axis - stub_outp, axis - 0.5)
+via2(axis - 0.5, out_high)
+vwire("m3", axis - 0.5, out_low, out_high)
+hwire("m3", out_low, axis - 0.5, axis + 0.5, end=0.1)
+via2(axis + 0.5, out_low)
+hwire("m2", out_low, axis + 0.5, finish)
+label("m2", "outn", axis - 1.0, out_low)
+label("m2", "outp", axis - 1.0, out_high)
 
-# shields: vss under the input gate tracks and between them and outn, vdd above outp
-outer = [dummies[0]["strips"][0], dummies[-1]["strips"][0]]
-for x in outer:
-    rect("m1", x - 0.08, nmos_bottom + 0.5, x + 0.08, channel[8])
-    via1(x, channel[3])
-    via1(x, channel[8])
-hwire("m2", channel[3], outer[0], outer[1])
-hwire("m2", channel[8], outer[0], c[0]["x"])
-hwire("m2", channel[12], outer[0], c[0]["x"])
-for riser in ((dummies[0]["x"] + dummies[1]["x"]) / 2, (dummies[-2]["x"] + dummies[-1]["x"]) / 2):
-    rect("m1", riser - 0.08, channel[12], riser + 0.08, height - 0.5)
-    via1(riser, channel[12])
-hwire("m2", upper[1], x_en, b[0]["x"])
-label("m2", "en", b[0]["x"], upper[1],
-      (b[0]["x"] - 0.145, upper[1] - 0.1, b[0]["x"] + 0.145, upper[1] + 0.1))
+# enable along the foot on metal3, over the vss rail and clear of the drain tracks
+y = nand_en["top"] + 0.36
+drop = x_en - 0.35
+via1(x_en, y)
+hwire("m2", y, drop, x_en)
+vwire("m2", drop, en_y, y)
+via2(drop, en_y)
+hwire("m3", en_y, drop, b[0]["x"], end=0.1)
+label("m2", "en", drop, en_y + 0.5, (drop - 0.1, en_y + 0.4, drop + 0.1, en_y + 0.6))
+link(b[0], b[1])
+# the pulse tracks pass under b, so enable lands on its riser above them
+vwire("m3", b[0]["x"], en_y, en_landing)
+stack(b[0]["x"], en_landing)
 
-for (n, p), (n2, p2), track, pulse in ((a, b, 11, 3), (c, d, 9, 4)):
-    link(n, p, track=track)
+for (n, p), (n2, p2), y, pulse in ((a, b, out_low, 3), (c, d, out_high, 4)):
+    link(n, p, y=y)
     bridge(n["strips"][0], n2["strips"][1], nmos_bottom + 0.25, nmos_bottom + 0.45)
     bridge(p["strips"][1], p2["strips"][1], pmos_top - 0.3, pmos_top - 0.1)
     supply(n2, 0)
     supply(p, 0)
     supply(p2, 0)
     node = n["strips"][1]
-    spine(node, lower[1], upper[2])
-    jog(node, p["strips"][1], upper[2])
+    spine(node, spine_low, spine_high)
+    jog(node, p["strips"][1], spine_high)
     via2(node, channel[pulse])
-link(b[0], b[1])
-via1(b[0]["x"], upper[1])
 
 # the tied sense input: gate pad joined to the pmos source
 link(d[0], d[1])
@@ -357,21 +444,21 @@ rect("m1", d[1]["x"], d[1]["bottom"] - 0.52, source + 0.08, d[1]["bottom"] - 0.2
 rect("m1", source - 0.08, d[1]["bottom"] - 0.52, source + 0.08, d[1]["bottom"])
 
 for dev, track, out in ((e, 4, 5), (f, 3, 6)):
-    link(dev, track=track)
+    link(dev, y=channel[track])
     supply(dev, 0)
     node = dev["strips"][1]
-    spine(node, lower[1], channel[out])
+    spine(node, spine_low, channel[out])
     via2(node, channel[out])
 hwire("m2", channel[3], a[0]["strips"][1], f["x"])
 hwire("m2", channel[4], c[0]["strips"][1], e["x"])
 
 for (n, p), track, out in ((g, 6, 5), (h, 5, 6), (j, 6, None), (i, 5, 8)):
-    link(n, p, track=track)
+    link(n, p, y=channel[track])
     supply(n, 0)
     supply(p, 0)
     node = n["strips"][1]
-    spine(node, lower[1], upper[2])
-    jog(node, p["strips"][1], upper[2])
+    spine(node, spine_low, spine_high)
+    jog(node, p["strips"][1], spine_high)
     if out:
         via2(node, channel[out])
 hwire("m2", channel[5], e["strips"][1], i[0]["x"])

@@ -29,5 +29,6 @@ for layer in view.each_layer():
             layer.fill_color = colour
             layer.frame_color = colour
 view.zoom_fit()
-view.save_image(png, 960, 240)
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, 960, round(960 * box.height() / box.width()))
 print(f"wrote {png}")

@@ -60,6 +60,11 @@ def test_earliest_on_the_enabled_slice():
     assert result["q_earliest_ns"] == pytest.approx(0.22, abs=0.002)
 
 
+def test_late_change_within_the_period():
+    result = energy.figures(record(delays={"q_enabled": 1.3e-9, "q_low": 1.45e-9, "q_high": 1.2e-9}))
+    assert result["q_earliest_ns"] == pytest.approx(1.2, abs=0.002)
+
+
 def test_current_of_the_wrong_sign_fails():
     table = record()
     table["i_slice_enabled"] = -table["i_slice_enabled"]

@@ -49,11 +49,14 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 |---|---|
 | circuits/ | input_buffer, ladder, comparator, clock_gate, output_latch, slice, flash_core |
 | rtl/decoder.sv | pipelined Wallace-tree ones counter |
-| benches/ | ngspice decks of the sign-off benches, the d_cosim wrapper of the decoder |
-| gieflashselect/ | measurement, trip search and selection code (Python) |
+| benches/ | ngspice decks of the sign-off benches, their fixtures, the d_cosim wrapper of the decoder |
+| gieflashselect/ | measurements of the benches, trip search and selection (Python) |
+| layout/ | KLayout script of the slice from the kit's PCells (`make layout`) and the script of its PNG (`make layout-png`) |
 | sizing/ | device and inverter tables and their generator |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, design failures |
+| signoff/ | sign-off configurations of the core (gieflashselect.toml) and the drawn slice (slice.toml), the locked limits and the pending list |
+| signoff/crossings/ | the crossings of the supply, temperature and passive corners, run outside CI by `make crossings` |
+| tests/ | pytest tests of the measurements, test inputs (cases/) and planted faults (faults/) |
+| doc/ | design review, design failures, crossings, the slice layout plot |
 
 ## Results
 
