@@ -51,7 +51,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The ramp bench's search, selection and conversion cost more CPU time than the tool allows a run.
      - medium
      - Decoder in d_cosim, a 66-cycle staircase, at most 30 bisected candidates, 45 minutes a ramp run. With the selection held over supply and temperature the bench runs 352 to 396 cycles, at most 17 candidates of five steps, and is allowed 120 minutes.
-     - Ramp bench, which prints its cycles by phase and its CPU time (cpu_s): 3,730 to 4,170 s a run at the three corners and both seeds (schematic). Every run finishes.
+     - Ramp bench, which prints its cycles by phase and its CPU time (cpu_s): 3,710 to 4,170 s a run at the three corners and both seeds (schematic). Every run finishes.
 
 Review of the changes after the first cut
 -----------------------------------------

@@ -61,6 +61,9 @@ Codes stuck at 0
 Simulation hung on a missing decoder image
    With the compiled decoder missing, ngspice sometimes slept forever at no CPU load (one run of three). Fix: the test and the ramp bench check that the image exists before starting ngspice.
 
+Decoder image not found under a path with capitals
+   A clone of the project under /tmp/tmp.iWeL4KdOZn failed the decoder's pytest tests with 'Unable to open input file', because ngspice lowercases the netlist and with it the path of the compiled decoder that d_cosim opens. Open. The project must sit under a path in lower case until the decoder's path reaches d_cosim in a form that ngspice keeps.
+
 Sizing tables
 -------------
 
@@ -77,16 +80,16 @@ Conversion stopped at slow with a tolerance of 1e-3
    The convert deck at slow stopped with 'timestep too small' at a relative tolerance of 1e-3. Fix: the deck keeps the configuration's 1e-4, about 25 minutes of CPU a run.
 
 Aperture beyond its bound on the extracted slice
-   With the first drawn slice (43.36 um wide) as the leaf of the core, the convert bench at slow fitted an aperture of 0.691 ns, outside its 0.6 ns bound, so the bench failed (0.50 to 0.55 ns on the schematic). Its extracted wiring was 78.9 fF, with 10.65 fF on outp and on outn, 7.85 fF on the comparator clock (clkc) and 7 to 8.7 fF on each input and reference gate track. Fix: the slice was drawn again, 29.19 um wide, with the clocked pair and latch above the input row, the clock driver's NMOS next to its PMOS, and mirror-image tracks that change places at the axis. Its wiring is 42.3 fF, with 5.5 fF on outp and on outn, 3.8 fF on clkc and 2.7 to 2.8 fF on inp and inn, and the convert bench at slow on it fits 0.581 ns with an ENOB of 3.81 bit and an error of 1 code (convert bench run at slow on the extracted slice). Earlier versions of the redrawn slice, before the output stubs were trimmed, fitted 0.691 and 0.712 ns.
+   With the first drawn slice (43.36 um wide) as the leaf of the core, the convert bench at slow fitted an aperture of 0.691 ns, outside its 0.6 ns bound, so the bench failed (0.50 to 0.55 ns on the schematic). Its extracted wiring was 78.9 fF, with 10.65 fF on outp and on outn, 7.85 fF on the comparator clock (clkc) and 7 to 8.7 fF on each input and reference gate track. Fix: the slice was drawn again, 29.19 um wide, with the clocked pair and latch above the input row, the clock driver's NMOS next to its PMOS, and mirror-image tracks that change places at the axis. Its wiring is 42.3 fF, with 5.5 fF on outp and on outn, 3.8 fF on clkc and 2.7 to 2.8 fF on inp and inn, and the convert bench at slow on it fits 0.581 ns with an ENOB of 3.81 bit and an error of 1 code (convert bench run at slow on the extracted slice). Earlier versions of the redrawn slice, with less wiring still, fitted 0.691 and 0.712 ns: the delay is set by couplings inside the slice more than by its wire loads. Removing one group of couplings at a time from the extracted netlist (scratch runs, not kept) gave about 0.07 ns for outp to outn (3.37 fF of closely spaced parallel tracks), 0.09 ns for the couplings of the latch sources and 0.07 ns for clkc and clkb, so the output tracks were spread (2.12 fF from outp to outn) and the source track lowered.
 
 Systematic trip point of the redrawn slice
-   The first versions of the redrawn slice tripped 5 to 8 mV off centre at slow (resolve bench on the extracted slice, tap 8), and the decision bench of the slice failed at tt, because outp, outn and the gate tracks ran on different heights on the two sides of the axis and coupled unequally to clkc and to each other. A few aF of clkc coupling moves the trip point by tenths of a mV. Fix: each pair of nets changes tracks at the axis, so that the right half is the mirror image of the left with the nets swapped, and the output stubs are trimmed until the extracted outp and outn match. The trip point at tap 8 is now -0.02 mV at slow and -40 C (resolve bench on the extracted slice), against -0.5 to -0.84 mV for the first drawn slice.
+   The first versions of the redrawn slice tripped 5 to 8 mV off centre at slow (resolve bench on the extracted slice, tap 8), and the decision bench of the slice failed at tt, because outp, outn and the gate tracks ran on different heights on the two sides of the axis and coupled unequally to clkc and to the drains. The main cause was the coupling of outp and of outn to clkc: evening out a difference of 0.061 fF alone in the extracted netlist took the trip point from 5.45 to 0.18 mV. Fix: each pair of nets changes tracks at the axis, so that the right half is the mirror image of the left with the nets swapped, and the output stubs are trimmed until the extracted outp and outn match. The trip point at tap 8 is now -0.02 mV at slow and -40 C (resolve bench on the extracted slice), against -0.5 to -0.84 mV for the first drawn slice.
 
 Ramp bench
 ----------
 
 Run longer than 45 minutes
-   The first ramp bench took about 400 cycles (a 45-cycle settling, six bisection steps on up to 30 candidates) at 7.6 s a cycle alone and 9.8 s a cycle with the whole sign-off run on the machine, so its tt runs were stopped at 45 minutes. Fix: 15 settling cycles, five bisection steps from a 16 mV bracket (0.5 mV), at most 17 candidates. The runs of the CI run that finish take 286 to 341 cycles and 2055 to 2115 s of CPU. With the selection held over supply and temperature the bench runs 352 to 396 cycles (70 staircase, 4 settling, 103 to 113 calibration, 4 warm-up, 65 to 109 at the corner, 100 ramp, 6 latency) and takes 3,730 to 4,170 s of CPU a run, so it is allowed 120 minutes.
+   The first ramp bench took about 400 cycles (a 45-cycle settling, six bisection steps on up to 30 candidates) at 7.6 s a cycle alone and 9.8 s a cycle with the whole sign-off run on the machine, so its tt runs were stopped at 45 minutes. Fix: 15 settling cycles, five bisection steps from a 16 mV bracket (0.5 mV), at most 17 candidates. The runs of the CI run that finish take 286 to 341 cycles and 2055 to 2115 s of CPU. With the selection held over supply and temperature the bench runs 352 to 396 cycles (70 staircase, 4 settling, 103 to 113 calibration, 4 warm-up, 65 to 109 at the corner, 100 ramp, 6 latency) and takes 3,710 to 4,170 s of CPU a run, so it is allowed 120 minutes.
 
 Trip point outside the bisection bracket
    At tt and fast, end-tap trip points with one copy a tap enabled lay more than 8 mV from their staircase bracket, and the search stopped. Fix: a bisection that ends on an edge of its bracket moves to the next bracket beyond it, twice at most.
