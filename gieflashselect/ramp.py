@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import COPIES, LSB, SLICES, TAPS, measure, selection, slice_index, spice, threshold
+from . import COPIES, LSB, SLICES, TAPS, measure, selection, slice_index, spice
 from .rtl import decoder_latency
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -438,11 +438,7 @@ def search(flash, reload=None):
 
 def choose(refined):
     """Selection among the bisected copies only."""
-    ideal = np.array([threshold(tap) for tap in range(1, TAPS + 1)])
-    distance = np.where(np.isnan(refined), np.inf, np.abs(refined - ideal[:, None]))
-    if np.any(np.isinf(distance).all(axis=1)):
-        raise ValueError("a tap has no bisected copy")
-    return distance.argmin(axis=1)
+    return np.array([selection.nearest(refined[tap - 1], tap) for tap in range(1, TAPS + 1)])
 
 
 def corner_trips(flash, selected, calibration):

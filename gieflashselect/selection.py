@@ -45,8 +45,7 @@ def select(trips):
         raise ValueError(f"trips must be {TAPS} x {COPIES}")
     if not np.isfinite(trips).all():
         raise ValueError("a trip point is missing")
-    ideal = np.array([threshold(tap) for tap in range(1, TAPS + 1)])
-    return np.argmin(np.abs(trips - ideal[:, None]), axis=1)
+    return np.argmin(np.abs(trips - thresholds()[:, None]), axis=1)
 
 
 def candidates(trips, keep=2):
@@ -54,8 +53,7 @@ def candidates(trips, keep=2):
     trips = np.asarray(trips, dtype=float)
     if trips.shape != (TAPS, COPIES):
         raise ValueError(f"trips must be {TAPS} x {COPIES}")
-    ideal = np.array([threshold(tap) for tap in range(1, TAPS + 1)])
-    order = np.argsort(np.abs(trips - ideal[:, None]), axis=1, kind="stable")
+    order = np.argsort(np.abs(trips - thresholds()[:, None]), axis=1, kind="stable")
     return order[:, :keep]
 
 
