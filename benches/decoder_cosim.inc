@@ -9,8 +9,8 @@
 .model decoder_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=20p t_fall=20p
 
-* Fill in $ROOT here as well as in the including deck. With the vvp not found, ivlng reports
-* it once and ngspice runs on with every code at 0.
+* the path is filled in by each run, in lower case, since ngspice lowercases it; with the vvp
+* not found, ivlng reports it once and ngspice runs on with every code at 0
 .model decoder_logic d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/cosim/decoder_cosim.vvp"]
 

@@ -62,7 +62,7 @@ Simulation hung on a missing decoder image
    With the compiled decoder missing, ngspice sometimes slept forever at no CPU load (one run of three). Fix: the test and the ramp bench check that the image exists before starting ngspice.
 
 Decoder image not found under a path with capitals
-   A clone of the project under /tmp/tmp.iWeL4KdOZn failed the decoder's pytest tests with 'Unable to open input file', because ngspice lowercases the netlist and with it the path of the compiled decoder that d_cosim opens. Open. The project must sit under a path in lower case until the decoder's path reaches d_cosim in a form that ngspice keeps.
+   A clone of the project under /tmp/tmp.iWeL4KdOZn failed the decoder's pytest tests with 'Unable to open input file', because ngspice lowercases the netlist and with it the path of the compiled decoder that d_cosim opens. Fix: each run links the compiled decoder into its own folder and names the link by a path relative to the working directory of its ngspice, which holds only the project's own names, and stops if that path still holds a capital (spice.cosim_wrapper). The decoder's tests passed in a copy under /tmp/CapTest.
 
 Sizing tables
 -------------

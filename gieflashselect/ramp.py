@@ -54,11 +54,58 @@ PHASES = ("staircase", "settling", "calibration", "warmup", "corner", "ramp", "l
 # agree between the loads of the netlist
 MOS = "n.xcore.xbuffer.xdiode.nsg13_lv_pmos"
 RESISTOR = "n.xcore.xladder.xsegment8.nr1"
-DRAWS = tuple(
-    [(f"n.xcore.xslice{index}.xcomp.x{device}.nsg13_lv_nmos", "delvto")
-     for index in (0, 31, 59) for device in ("signal_pa", "reference_nb", "latch_np")]
-    + [("n.xcore.xbuffer.xfollowp.nsg13_lv_pmos", "delvto"), ("n.xcore.xbuffer.xfollowtop.nsg13_lv_pmos", "delvto"),
-       ("n.xcore.xladder.xsegment1.nr1", "nsmm_rsh"), ("n.xcore.xladder.xsegment16.nr1", "nsmm_w")])
+DRAWN_SLICES = (0, 31, 59)
+OTHER_DRAWS = (("n.xcore.xbuffer.xfollowp.nsg13_lv_pmos", "delvto"), ("n.xcore.xbuffer.xfollowtop.nsg13_lv_pmos", "delvto"),
+               ("n.xcore.xladder.xsegment1.nr1", "nsmm_rsh"), ("n.xcore.xladder.xsegment16.nr1", "nsmm_w"))
+
+
+def subcircuits(text):
+    """instance lines of each subcircuit in a netlist, continuation lines joined"""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, body = {}, None
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            body = found.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None and words[0].startswith("x"):
+            body.append([word for word in words if "=" not in word])
+    return found
+
+
+def nmos_paths(text, cell="slice", count=3):
+    """hierarchical names of the first nmos devices of a cell, as the netlist draws them"""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise ValueError(f"netlist has no subcircuit {cell}")
+    paths = []
+
+    def walk(name, prefix):
+        for words in cells[name]:
+            if len(paths) == count:
+                return
+            if words[-1] == "sg13_lv_nmos":
+                paths.append(prefix + words[0])
+            elif words[-1] in cells:
+                walk(words[-1], prefix + words[0] + ".")
+
+    walk(cell, "")
+    if len(paths) < count:
+        raise ValueError(f"subcircuit {cell} has {len(paths)} nmos devices, not {count}")
+    return paths
+
+
+def draw_probes(text):
+    return tuple((f"n.xcore.xslice{index}.{path}.nsg13_lv_nmos", "delvto")
+                 for index in DRAWN_SLICES for path in nmos_paths(text)) + OTHER_DRAWS
 
 
 class Bisection:
@@ -336,18 +383,19 @@ def write_deck(folder, header, netlist, name, reltol, decoder):
         f".include {header}",
         f".include {netlist}",
         f".option reltol={reltol:g} klu",
-        f".include {ROOT / 'circuits' / 'slice.spice'}",
+    ]
+    # a drawn slice comes extracted in the netlist, in place of its schematic
+    if "slice" not in subcircuits(Path(netlist).read_text()):
+        lines.append(f".include {ROOT / 'circuits' / 'slice.spice'}")
+    lines += [
         f".include {ROOT / 'circuits' / 'flash_core.spice'}",
         ".param en_copy0=1 en_copy1=1 en_copy2=1 en_copy3=1",
         f".include {ROOT / 'benches' / 'core_fixture.inc'}",
     ]
     # the decoder comes after flash_core, so that both circuits draw the same mismatch
     if decoder:
-        if not COSIM_IMAGE.is_file():
-            raise FileNotFoundError(f"{COSIM_IMAGE}: missing, run make cosim")
-        cosim = COSIM.read_text().replace("$ROOT", str(ROOT))
-        (folder / "decoder_cosim.inc").write_text(cosim)
-        lines += [f".include {folder / 'decoder_cosim.inc'}", f".include {ROOT / 'benches' / 'decoder_fixture.inc'}"]
+        cosim = spice.cosim_wrapper(COSIM, COSIM_IMAGE, folder)
+        lines += [f".include {cosim}", f".include {ROOT / 'benches' / 'decoder_fixture.inc'}"]
     lines += ["vinp vinp_source 0 dc {vincm}", "vinn vinn_source 0 dc {vincm}", ".end"]
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -492,13 +540,14 @@ def main():
     session = spice.Session(folder / "ngspice.log")
     flashes = []
     draws = []
+    probes = draw_probes(Path(netlist).read_text())
 
     # every load of the netlist must give its devices the same mismatch draws
     def load(deck, cycles, supply, temperature, decoder):
         if flashes:
             session.remove()
         session.source(deck, cosim=decoder)
-        found = [session.device(*probe) for probe in DRAWS]
+        found = [session.device(*probe) for probe in probes]
         if draws and found != draws:
             raise ValueError(f"{deck.name} drew other mismatch than {staircase_deck.name}")
         draws[:] = found

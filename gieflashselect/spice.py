@@ -17,6 +17,30 @@ class SpiceError(RuntimeError):
     pass
 
 
+def cosim_wrapper(wrapper, image, folder, cwd=None):
+    """The decoder's wrapper written into folder, naming the compiled decoder by a link in folder.
+
+    ngspice lowercases the netlist, the path in sim_args included, so the path is given relative
+    to the working directory of the ngspice that reads it, where the names are the project's own.
+    """
+    link = Path(folder) / "decoder_cosim.vvp"
+    if not Path(image).is_file():
+        raise SpiceError(f"{image}: missing, run make cosim")
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(Path(image).resolve())
+    path = os.path.relpath(link, cwd or os.getcwd())
+    path = path if path.startswith(".") else "./" + path
+    if path != path.lower():
+        raise SpiceError(f"{path}: ngspice would lowercase this path to the decoder")
+    text = Path(wrapper).read_text()
+    if "$ROOT/build/cosim/decoder_cosim.vvp" not in text:
+        raise SpiceError(f"{wrapper}: no path of the decoder to fill in")
+    out = Path(folder) / "decoder_cosim.inc"
+    out.write_text(text.replace("$ROOT/build/cosim/decoder_cosim.vvp", path))
+    return out
+
+
 def fatal(line):
     """Whether a line of ngspice output voids the run.
 

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from gieflashselect import spice
 from gieflashselect.rtl import decoder_latency
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -36,8 +37,7 @@ def run_check(folder, vvp=VVP):
     if not Path(vvp).is_file():
         raise CheckError(f"no {vvp}, run make cosim")
 
-    wrapper = WRAPPER.read_text().replace("$ROOT/build/cosim/decoder_cosim.vvp", str(vvp))
-    (folder / "decoder_cosim.inc").write_text(wrapper.replace("$ROOT", str(ROOT)))
+    spice.cosim_wrapper(WRAPPER, vvp, folder, cwd=folder)
     deck = DECK.read_text().replace("$ROOT/benches/decoder_cosim.inc", str(folder / "decoder_cosim.inc"))
     (folder / "check.sp").write_text(deck.replace("$ROOT", str(ROOT)))
 
@@ -203,3 +203,27 @@ def test_undefined_level_fails():
     assert list(logic(waves, "v(code0)", np.array([0.0, 2e-9]))) == [False, True]
     with pytest.raises(CheckError):
         logic(waves, "v(code0)", np.array([1e-9]))
+
+
+def test_wrapper_names_the_decoder_in_lower_case(tmp_path):
+    folder = tmp_path / "Run"
+    folder.mkdir()
+    wrapper = spice.cosim_wrapper(WRAPPER, VVP, folder, cwd=folder)
+    text = wrapper.read_text()
+    assert 'sim_args=["./decoder_cosim.vvp"]' in text and "$ROOT/build" not in text
+    assert (folder / "decoder_cosim.vvp").resolve() == VVP.resolve()
+    # from tmp_path the path would hold the folder's capital
+    with pytest.raises(spice.SpiceError):
+        spice.cosim_wrapper(WRAPPER, VVP, folder, cwd=tmp_path)
+    lower = tmp_path / "run"
+    lower.mkdir()
+    assert 'sim_args=["./run/decoder_cosim.vvp"]' in spice.cosim_wrapper(WRAPPER, VVP, lower, cwd=tmp_path).read_text()
+
+
+def test_wrapper_without_the_decoder_fails(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        spice.cosim_wrapper(WRAPPER, tmp_path / "absent.vvp", tmp_path)
+    garbled = tmp_path / "garbled.inc"
+    garbled.write_text(".model decoder_logic d_cosim simulation=\"ivlng\"\n")
+    with pytest.raises(spice.SpiceError):
+        spice.cosim_wrapper(garbled, VVP, tmp_path)

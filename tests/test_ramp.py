@@ -413,3 +413,44 @@ def test_klu_warning_at_a_noise_node_is_let_through():
     assert not fatal("stdout Warning: singular matrix:  check node n.xcore.vtop")
     assert not fatal("stderr Note: Starting dynamic gmin stepping")
     assert not fatal("")
+
+
+HIERARCHY = """* a slice drawn as subcircuits
+.subckt comparator inp inn
+xsignal_p drainp inp source vss sg13_lv_nmos w=1u l=0.2u
+xload drainp clk vdd vdd sg13_lv_pmos w=1u
++ l=0.13u
+xsignal_n drainn inn source vss sg13_lv_nmos w=1u l=0.2u
+.ends comparator
+.subckt slice inp inn q
+xcomp inp inn comparator
+xlatch q sg13_lv_nmos w=1u l=0.13u
+.ends slice
+"""
+
+FLAT = """.SUBCKT slice inp inn q
+X0 a b c d sg13_lv_pmos w=1u l=0.13u
+X1 a inp c d sg13_lv_nmos w=1u l=0.13u
+X2 a inn c d sg13_lv_nmos w=1u l=0.13u
+X3 a q c d sg13_lv_nmos w=1u l=0.13u
+.ENDS slice
+"""
+
+
+def test_nmos_paths_follow_the_hierarchy():
+    assert ramp.nmos_paths(HIERARCHY) == ["xcomp.xsignal_p", "xcomp.xsignal_n", "xlatch"]
+    assert ramp.nmos_paths(FLAT) == ["x1", "x2", "x3"]
+    assert ramp.nmos_paths(FLAT, count=2) == ["x1", "x2"]
+
+
+def test_draw_probes_name_three_slices():
+    probes = ramp.draw_probes(FLAT)
+    assert probes[0] == ("n.xcore.xslice0.x1.nsg13_lv_nmos", "delvto")
+    assert probes[8] == ("n.xcore.xslice59.x3.nsg13_lv_nmos", "delvto")
+    assert probes[9:] == ramp.OTHER_DRAWS
+
+
+@pytest.mark.parametrize("text", ["", FLAT.replace("slice", "other"), FLAT.replace("sg13_lv_nmos", "sg13_lv_pmos")])
+def test_nmos_paths_reject_a_netlist_without_the_devices(text):
+    with pytest.raises(ValueError):
+        ramp.nmos_paths(text)

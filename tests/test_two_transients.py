@@ -35,8 +35,9 @@ def write_decks(folder):
     if not pdk:
         raise CheckError("PDK_ROOT is not set")
     body = DECK.read_text().replace("$PDK_ROOT", pdk)
-    cosim = (ROOT / "benches" / "decoder_cosim.inc").read_text().replace("$ROOT", str(ROOT))
-    (folder / "decoder_cosim.inc").write_text(cosim)
+    sys.path.insert(0, str(ROOT))
+    from gieflashselect import spice
+    spice.cosim_wrapper(ROOT / "benches" / "decoder_cosim.inc", ROOT / "build" / "cosim" / "decoder_cosim.vvp", folder)
     search, convert = folder / "search.sp", folder / "convert.sp"
     search.write_text(body + ".end\n")
     convert.write_text(body + f".include {folder / 'decoder_cosim.inc'}\n"

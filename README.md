@@ -103,7 +103,7 @@ The q window of the slice is 0.285 ns (earliest change of q after the clock edge
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI. In this revision the core's configuration (signoff/gieflashselect.toml) ends in SIGNOFF OPEN, so the core is not signed off, and the slice's (signoff/slice.toml) ends in SIGNOFF PASS, which is the last sign-off line that `make check` prints. ngspice lowercases the path of the compiled decoder, so the project must sit under a path in lower case.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI. In this revision the core's configuration (signoff/gieflashselect.toml) ends in SIGNOFF OPEN, so the core is not signed off, and the slice's (signoff/slice.toml) ends in SIGNOFF PASS, which is the last sign-off line that `make check` prints.
 
 On a fresh machine two commands do the set-up:
 
