@@ -110,7 +110,7 @@ Drift above 4 mV
    With the selection made at 1.2 V and 27 C and held at the corner, the selected trip points moved by up to 8.75 and 11.75 mV at slow and 4.75 and 5.25 mV at fast (ramp bench, schematic), against 4 mV, and by 0.75 mV at most at tt. At slow most move the same way, by -4 to -9 mV at taps 7 to 11. Open.
 
 KLU stopped the ramp bench at its first operating point
-   With ``.option klu`` (about 10% less time a cycle at slow), a trial run of the ramp bench stopped on a singular-matrix warning at a noise node (#noi) of the PSP devices in the first operating-point attempt, which ngspice then solves by gmin stepping as it does with the default solver. Fix: the bench lets that warning alone through, and every other singular matrix still stops the run.
+   With ``.option klu`` (about 10% less time a cycle at slow), a trial run of the ramp bench stopped on a singular-matrix warning at a noise node (#noi) of the PSP devices in the first operating-point attempt, which ngspice then solves by gmin stepping as it does with the default solver. Fix: the bench let that warning alone through, and every other singular matrix still stopped the run. On the extracted slice the same first attempt names a latch node (xlatch_reset_pulse, xlatch_state of slice 0), and the clean-clone run of revision 895acd8 lost both ramp runs at tt on it. Fix: a singular matrix is let through wherever it stands only when the next line starts gmin stepping and the stepping completes (spice.Screen); any other stops the run.
 
 Decision read while the slice was still deciding
    At slow, q of some slices had not settled 1.25 ns after the edge in the first cycle, and the bench stopped. A slice that close to its trip point decides within the bisection's own resolution. Fix: such a decision is taken as it stands and counted (unsettled_reads).

@@ -42,19 +42,57 @@ def cosim_wrapper(wrapper, image, folder, cwd=None):
 
 
 def fatal(line):
-    """Whether a line of ngspice output voids the run.
+    """Whether a line of ngspice output voids the run by itself.
 
-    KLU finds the matrix of the first operating-point attempt singular at a noise node of the PSP
-    devices (#noi), and ngspice then solves by gmin stepping as it does with the default solver.
-    That warning alone is let through.
+    A singular matrix is judged by the lines that follow it (Screen).
     """
     body = line.split(" ", 1)[-1].lower()
     if any(word in body for word in COSIM_FATAL):
         return True
     if not line.startswith("stderr") or not any(word in body for word in FATAL):
         return False
-    noise_node = "warning: singular matrix" in body and body.rstrip().endswith("#noi")
-    return not noise_node
+    return not singular(line)
+
+
+def singular(line):
+    return line.startswith("stderr") and "warning: singular matrix" in line.lower()
+
+
+class Screen:
+    """The lines of an ngspice output that void a run.
+
+    KLU finds the matrix of the first operating-point attempt singular at some node (a noise node
+    of the PSP devices, a latch node of the extracted slice), and ngspice then solves the operating
+    point by gmin stepping as it does with the default solver.  A singular matrix is let through
+    only when the next line starts gmin stepping and the stepping completes.
+    """
+
+    def __init__(self):
+        self.errors = []
+        self.suspect = None
+        self.stepping = False
+
+    def feed(self, line):
+        low = line.lower()
+        if self.suspect and not self.stepping:
+            if line.startswith("stderr") and "starting dynamic gmin stepping" in low:
+                self.stepping = True
+                return
+            self.errors.append(self.suspect)
+            self.suspect = None
+        if self.stepping and line.startswith("stderr") and "dynamic gmin stepping completed" in low:
+            self.suspect, self.stepping = None, False
+            return
+        if singular(line):
+            if self.suspect:
+                self.errors.append(self.suspect)
+            self.suspect, self.stepping = line, False
+        elif fatal(line):
+            self.errors.append(line)
+
+    def faults(self):
+        """Every fatal line so far, a singular matrix not yet cleared included."""
+        return self.errors + ([self.suspect] if self.suspect else [])
 
 
 class _Vector(Structure):
@@ -85,7 +123,7 @@ class Session:
 
     def __init__(self, log_path):
         self.log = open(log_path, "w")
-        self.errors = []
+        self.screen = Screen()
         self.exited = None
         self.cosim = self.cosim_used = self.started = False
         self.lib = ctypes.CDLL("libngspice.so")
@@ -106,8 +144,7 @@ class Session:
     def _print(self, text, ident, user):
         line = text.decode(errors="replace")
         self.log.write(line + "\n")
-        if fatal(line):
-            self.errors.append(line)
+        self.screen.feed(line)
         return 0
 
     def _exit(self, status, unload, quit, ident, user):
@@ -119,8 +156,9 @@ class Session:
         self.check(text)
 
     def check(self, what):
-        if self.errors or self.exited is not None:
-            message = "; ".join(self.errors[:3]) or f"ngspice exited with {self.exited}"
+        errors = self.screen.faults()
+        if errors or self.exited is not None:
+            message = "; ".join(errors[:3]) or f"ngspice exited with {self.exited}"
             self.log.flush()
             raise SpiceError(f"{what}: {message}")
 

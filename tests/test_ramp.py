@@ -402,17 +402,49 @@ def test_ramp_codes_shift_with_a_wrong_latency():
     assert np.count_nonzero(codes != decisions.sum(axis=1)) > 10
 
 
-def test_klu_warning_at_a_noise_node_is_let_through():
+SINGULAR_LATCH = "stderr Warning: singular matrix:  check node xcore.xslice0.xlatch_reset_pulse"
+SINGULAR_NOISE = "stderr Warning: singular matrix:  check node n.xcore.xslice0.x36.nsg13_lv_pmos#NOI"
+GMIN_START = "stderr Note: Starting dynamic gmin stepping"
+GMIN_DONE = "stderr Note: Dynamic gmin stepping completed"
+
+
+def screened(*lines):
+    from gieflashselect.spice import Screen
+
+    screen = Screen()
+    for line in lines:
+        screen.feed(line)
+    return screen.faults()
+
+
+def test_fatal_lines():
     from gieflashselect.spice import fatal
 
-    assert not fatal("stderr Warning: singular matrix:  check node n.xcore.xslice28.xgate.xnand_pen.nsg13_lv_pmos#NOI")
-    assert fatal("stderr Warning: singular matrix:  check node n.xcore.vtop")
-    assert fatal("stderr Warning: singular matrix:  check node n.xcore.xslice28.xgate.xnand_pen.nsg13_lv_pmos#NOI extra")
     assert fatal("stderr doAnalyses: TRAN:  Timestep too small; time = 1.95014e-07, timestep = 2.5e-22")
     assert fatal("stdout Instance: a.xdecoder.alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 62/0.")
     assert not fatal("stdout Warning: singular matrix:  check node n.xcore.vtop")
-    assert not fatal("stderr Note: Starting dynamic gmin stepping")
+    assert not fatal(GMIN_START)
     assert not fatal("")
+
+
+def test_singular_matrix_solved_by_gmin_stepping_is_let_through():
+    for node in (SINGULAR_LATCH, SINGULAR_NOISE):
+        assert screened(node, GMIN_START, GMIN_DONE, "stdout Initial Transient Solution") == []
+    assert screened(SINGULAR_LATCH, GMIN_START, GMIN_DONE, "stdout x", SINGULAR_NOISE, GMIN_START, GMIN_DONE) == []
+
+
+def test_singular_matrix_not_solved_fails():
+    assert screened(SINGULAR_LATCH) == [SINGULAR_LATCH]
+    assert screened(SINGULAR_NOISE, GMIN_START) == [SINGULAR_NOISE]
+    assert screened(SINGULAR_LATCH, "stdout Initial Transient Solution", GMIN_START, GMIN_DONE) == [SINGULAR_LATCH]
+    assert screened(GMIN_START, GMIN_DONE, SINGULAR_LATCH, "stdout time 1e-9") == [SINGULAR_LATCH]
+    assert screened(SINGULAR_LATCH, SINGULAR_NOISE, GMIN_START, GMIN_DONE) == [SINGULAR_LATCH]
+    assert screened("stdout Warning: singular matrix:  check node n.xcore.vtop") == []
+
+
+def test_other_faults_stand_through_gmin_stepping():
+    too_small = "stderr doAnalyses: TRAN:  Timestep too small; time = 1e-9, timestep = 1e-22"
+    assert screened(SINGULAR_LATCH, GMIN_START, too_small, GMIN_DONE) == [too_small]
 
 
 HIERARCHY = """* a slice drawn as subcircuits
