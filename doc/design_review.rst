@@ -81,7 +81,7 @@ Findings A to E concern the first cut as simulated, and 9 to 14 the plan as chan
      - The selection was redone at every corner, which hides the drift of a die calibrated at start-up.
      - high
      - The ramp bench searches at 1.2 V and 27 C on the corner's process and converts at the corner's supply and temperature with those enables, in one session.
-     - Ramp bench at every corner and both seeds; it prints the temperature and supply of both phases, read from a device's operating point, and the drift row's figure drift_max_mv. The drift misses its 4 mV at slow and fast and is open (Design failures, section Drift above 4 mV).
+     - Ramp bench at every corner and both seeds; it prints the temperature and supply of both phases, read from a device's operating point, and the drift row's figure drift_max_mv. The drift misses its 4 mV at slow and fast on the schematic and on the extracted slice and is open (Design failures, section Drift above 4 mV).
    * - D
      - The slice's stage budgets were not requirements: the output latch took up to 0.83 ns against 0.15 ns while q settled 0.8 ns before the decoder captures it.
      - low
@@ -116,7 +116,7 @@ Findings A to E concern the first cut as simulated, and 9 to 14 the plan as chan
      - Four single input devices cannot be both mirror-symmetric and common-centroid.
      - medium
      - Each input device drawn as two half-width instances in the row S+ S- R+ R- R+ R- S+ S- with end dummies.
-     - Slice layout, LVS and the decision row in signoff/slice.toml; resolve and convert benches at slow on the extracted slice (trip point at tap 8 -0.02 mV). The core's configuration still simulates the schematic of the slice, which is open on the pending list.
+     - Slice layout, LVS and the decision row in signoff/slice.toml; every bench of the core's configuration on the extracted slice (trip point at tap 8 -0.02 mV in the resolve bench at slow, clean-clone run of revision 25bfa09).
    * - 14
      - The headroom sentence did not add up: 0.35 V plus 0.55 V leaves 0.18 V of a 1.08 V supply, and the vtop replica never reaches the worst point.
      - low

@@ -104,10 +104,14 @@ Decoder not restarted in a second transient
    ivlng runs its compiled decoder once in a process. A second transient, or a second circuit with d_cosim, is refused ('This VVP simulation has already run and can not be reused') and ngspice then hangs or counts nothing (tests/test_two_transients.py). The decoder therefore cannot be reset again in a second transient of one circuit. Fix: the search and calibration loads carry no decoder, and the conversion load carries it from its own first transient, with the decoder reset at its start.
 
 Reversals at slow
-   At slow the ramp gave 7 code reversals at seed 1 and 2 at seed 2, none at tt and fast. Each is one sample at which a slice that had just tripped with a few mV of overdrive reads 0 again and then 1, and the slow runs count 70 and 74 decisions not settled when read (1.25 ns after the edge). Open.
+   At slow the ramp gave 7 code reversals at seed 1 and 2 at seed 2, none at tt and fast (schematic, clean-clone run of revision 1e4b420). Each is one sample at which a slice that had just tripped with a few mV of overdrive reads 0 again and then 1, and the slow runs count 70 and 74 decisions not settled when read (1.25 ns after the edge). On the extracted slice (clean-clone run of revision 25bfa09) the reversals are 30 and 23 at slow and 1 at tt seed 1, with 209 and 221 decisions not settled 1.25 ns after the edge and 413 and 434 that change after it. A resolve run at slow and -40 C on the extracted slice with the latch nodes probed shows the decision path at 2 mV of overdrive: the comparator output crosses half the supply 0.33 ns after the slice clock, the set pulse of the output latch 0.42 ns later, the latch node 0.10 ns after that and q 0.13 ns after that. With the comparator's reset and equalising PMOS at twice the width (on the extracted netlist in a scratch copy, not drawn) the ramp at slow gave no reversal at seed 2 (23 before), with 200 decisions not settled and 320 changing late, and stopped at seed 1 on 'timestep too small'. A decision therefore depends on how completely the comparator was reset after the one before it. Open.
 
 Drift above 4 mV
-   With the selection made at 1.2 V and 27 C and held at the corner, the selected trip points moved by up to 8.75 and 11.75 mV at slow and 4.75 and 5.25 mV at fast (ramp bench, schematic), against 4 mV, and by 0.75 mV at most at tt. At slow most move the same way, by -4 to -9 mV at taps 7 to 11. Open.
+   With the selection made at 1.2 V and 27 C and held at the corner, the selected trip points moved by up to 8.75 and 11.75 mV at slow and 4.75 and 5.25 mV at fast, and by 0.75 mV at most at tt (schematic, clean-clone run of revision 1e4b420), against 4 mV. On the extracted slice (revision 25bfa09) they moved by 27.25 and 19.75 mV at slow, 6.25 and 4.75 mV at fast and 1.25 and 0.75 mV at tt. At slow nearly all move down (-1.25 to -27.25 mV at seed 1, largest at tap 1), and the corner search extends its brackets 20 and 21 times. Attempts:
+
+   1. Selection at 1.2 V and 27 C held at the corner, as above.
+   2. The drift split on the offset bench: 40 copies on the slow process, searched at 27 C and 1.2 V and again at -40 C and 1.08 V on the same draws (schematic, seeds 1 and 2, scratch runs of the offset bench on edited copies of the comparator, not kept). Each copy's offset moved with a sigma of 3.79 and 3.49 mV (largest 8.67 and 9.53 mV), so on the schematic the comparators alone account for the ramp's drift at slow. Doubling the width of one group at a time gave 2.48 and 2.22 mV for the whole latch, 2.56 and 2.30 mV for its NMOS alone, 2.16 and 1.85 mV for the clocked switches and 1.68 and 1.44 mV for the latch at four times the width, so the latch NMOS and the clocked switches carry most of it, through a gain from the input that changes with supply and temperature. The latch NMOS and the switches both at twice the width gave 1.57 and 1.34 mV, and with the latch NMOS at four times 1.28 and 1.05 mV. That pair of changes moved the aperture at slow from 0.500 to 0.681 ns (convert bench, schematic), past its 0.6 ns bound. With the clock driver also at twice the width it came back to 0.540 ns, with an ENOB of 3.95 bit and no code error, but the ramp bench at slow on that variant stopped at both seeds with a corner trip point outside its extended bracket. Not kept.
+   3. The comparator's reset and equalising PMOS at twice the width, tried on the extracted netlist of the slice in a scratch copy (not drawn). The ramp bench at slow gave 22.25 mV at seed 2 (tap 4), with moves of both signs from -22.25 to +13.25 mV and 17 bracket extensions, and stopped at seed 1 on 'timestep too small' 71 ns into the search. Not kept. The selected trip points at slow on the extracted slice thus move by more than any copy of the offset bench on the same extracted slice (10.5 and 10.1 mV at most, seeds 1 and 2, scratch runs), so a share of the drift comes from the whole circuit at -40 C and not from the comparator's offset. Open.
 
 KLU stopped the ramp bench at its first operating point
    With ``.option klu`` (about 10% less time a cycle at slow), a trial run of the ramp bench stopped on a singular-matrix warning at a noise node (#noi) of the PSP devices in the first operating-point attempt, which ngspice then solves by gmin stepping as it does with the default solver. Fix: the bench let that warning alone through, and every other singular matrix still stopped the run. On the extracted slice the same first attempt names a latch node (xlatch_reset_pulse, xlatch_state of slice 0), and the clean-clone run of revision 895acd8 lost both ramp runs at tt on it. Fix: a singular matrix is let through wherever it stands only when the next line starts gmin stepping and the stepping completes (spice.Screen); any other stops the run.

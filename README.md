@@ -60,46 +60,47 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-The core's figures below come from the schematic of every block, with the slice's own wiring left out since the slice is drawn, at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). They were read from the run folders of one `make check` of revision 1e4b420 on a clean clone (build/signoff/gieflashselect/spec). Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 42 min of wall time and 36,200 s of CPU on eight cores, of which the six ramp runs took 3,710 to 4,120 s each.
+The core's figures below come from one `make check` of revision 25bfa09 on a clean clone (build/signoff/gieflashselect/spec), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only, 50 devices and 157 coupling capacitors, as in each run's cells.spice), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 13 min of wall time and 21,660 s of CPU on eight cores.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| convert_typical, convert_corners | convert.enob (bit) | 3.6 min | 3.88 | 3.94 | 3.90 |
-| convert_error | convert.max_error_codes | 1 max | 1 | 1 | 0 |
-| | convert.aperture_ns | 0 to 0.6 | 0.253 | 0.500 | 0.166 |
-| kickback_peak | kickback.peak_mv | 3 max | 1.56 | 0.90 | 2.44 |
-| kickback_settled | kickback.residual_mv | 0.5 max | 0.134 | 0.069 | 0.309 |
-| line_kick | kickback.line_cm_15_mv | 2 max | 4.99 (open) | 2.78 (open) | 7.61 (open) |
-| | kickback.line_cm_60_mv | | 19.7 | 10.9 | 30.4 |
-| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max | | 0.305 / 0.335 | |
-| gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max | | 0.177 / 0.174 | |
-| q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max | | 1.064 / 1.031 | |
-| disabled_energy | energy.disabled_pct | 5 max | | | 1.51 |
-| analog_power | power.analog_mw | 7.5 max | 4.34 | | |
-| comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 13.5 / 10.8 | | |
+| convert_typical, convert_corners | convert.enob (bit) | 3.6 min | 3.95 | 3.81 | 3.90 |
+| convert_error | convert.max_error_codes | 1 max | 0 | 1 | 0 |
+| | convert.aperture_ns | 0 to 0.6 | 0.253 | 0.581 | 0.166 |
+| kickback_peak | kickback.peak_mv | 3 max | 1.28 | 0.75 | 2.00 |
+| kickback_settled | kickback.residual_mv | 0.5 max | 0.074 | 0.078 | 0.130 |
+| line_kick | kickback.line_cm_15_mv | 2 max | 4.84 (open) | 2.47 (open) | 7.57 (open) |
+| | kickback.line_cm_60_mv | | 19.2 | 9.54 | 30.0 |
+| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max | | 0.330 / 0.359 | |
+| gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max | | 0.187 / 0.184 | |
+| q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max | | 1.337 / 1.309 | |
+| disabled_energy | energy.disabled_pct | 5 max | | | 1.80 |
+| analog_power | power.analog_mw | 7.5 max | 4.50 | | |
+| comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 11.3 / 12.6 | | |
 | ramp_codes | ramp.codes_seen, seeds 1 / 2 | 16 min | 16 / 16 | 16 / 16 | 16 / 16 |
-| ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 0 / 0 | 7 / 2 (open) | 0 / 0 |
-| ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 0.75 / 0.25 | 8.75 / 11.75 (open) | 4.75 / 5.25 (open) |
-| | ramp.selected_error_max_mv, seeds 1 / 2 | | 12.13 / 16.78 | 13.85 / 14.81 | 10.96 / 17.68 |
+| ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 1 / 0 (open) | 30 / 23 (open) | 0 / 0 |
+| ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 1.25 / 0.75 | 27.25 / 19.75 (open) | 6.25 / 4.75 (open) |
+| | ramp.selected_error_max_mv, seeds 1 / 2 | | 11.28 / 14.58 | 13.03 / 14.42 | 13.25 / 15.74 |
+| | ramp.cpu_s, seeds 1 / 2 | | 2,091 / 2,179 | 2,792 / 2,805 | 2,260 / 2,367 |
 | buffer_end_tap | buffer.end_tap_error_mv | 0.5 max | 0.054 | 0.109 | 0.142 |
 | buffer_gain | buffer.gain | 0.95 min | 0.978 | 0.975 | 0.978 |
 | buffer_headroom | buffer.headroom_v | 0.2 min | 0.460 | 0.250 | 0.695 |
 | buffer_vgs | buffer.vgs_v | 0.53 max | | 0.487 | |
 
-The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner.
+The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 352 cycles at tt and 360 at fast, and 452 to 454 at slow, where the corner search extends its brackets 20 and 21 times.
 
-The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone by signoff/slice.toml. The figures of its extracted netlist are below. The core's configuration does not use the drawn slice yet, which stands on the pending list.
+The same benches on the schematic of the slice (clean-clone run of revision 1e4b420) gave 0 reversals at tt, 7 and 2 at slow, a drift of 0.75 / 0.25, 8.75 / 11.75 and 4.75 / 5.25 mV, an aperture of 0.500 ns at slow and a signal-line kick of 4.99, 2.78 and 7.61 mV. Extraction therefore costs 0.08 ns of aperture at slow, and at slow the ramp's decisions: the extracted runs count 209 and 221 decisions not settled 1.25 ns after the edge and 413 to 434 that change after it, and nearly every selected trip point moves down at the corner (Design failures, sections Reversals at slow and Drift above 4 mV).
+
+The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone by signoff/slice.toml (DRC, LVS, extraction, the decision row and the planted layout fault, SIGNOFF PASS in the run above).
 
 | Figure | Value | Run |
 |---|---|---|
 | size | 29.19 x 10.00 um | `make layout` |
 | wiring | 42.3 fF (outp 5.5, outn 5.5, clkc 3.8, inp 2.8, inn 2.7) | `signoff run signoff/slice.toml` |
-| decision.delay_ns, tt / slow / fast | 0.240 / 0.337 / 0.296 (0.9 max) | `signoff run signoff/slice.toml` |
-| resolve trip point at tap 8, slow, -40 C | -0.02 mV | resolve bench at slow on the extracted slice |
-| resolve.delay_ns, q_latest_ns, gate_ns, slow, -40 C | 0.330, 1.337, 0.187 | resolve bench at slow on the extracted slice |
-| convert.aperture_ns, enob, max_error_codes, slow | 0.581, 3.81 bit, 1 | convert bench at slow on the extracted slice |
+| decision.delay_ns, tt / slow / fast | 0.240 / 0.337 / 0.296 (0.9 max) | `signoff run signoff/slice.toml`, revision 25bfa09 |
+| resolve trip point at tap 8, slow, -40 C | -0.02 mV | resolve bench, revision 25bfa09, extracted |
 
-The q window of the slice is 0.285 ns (earliest change of q after the clock edge, energy bench, fast) to 1.06 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both on the schematic. On the extracted slice q settles up to 1.34 ns after the edge at slow. The crossings of the supply, temperature and passive corners are in doc/crossings.rst. The rows of the model, of the decoder's own bench and of its flow are not built yet. Every open item, with its reason, is in signoff/pending.
+The q window of the extracted slice is 0.331 ns (earliest change of q after the clock edge, energy bench, fast) to 1.337 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both from the run above. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). The rows of the model, of the decoder's own bench and of its flow are not built yet. Every open item, with its reason, is in signoff/pending.
 
 ## Set-up and use
 
