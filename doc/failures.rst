@@ -111,7 +111,7 @@ Drift above 4 mV
 
    1. Selection at 1.2 V and 27 C held at the corner, as above.
    2. The drift split on the offset bench: 40 copies on the slow process, searched at 27 C and 1.2 V and again at -40 C and 1.08 V on the same draws (schematic, seeds 1 and 2, scratch runs of the offset bench on edited copies of the comparator, not kept). Each copy's offset moved with a sigma of 3.79 and 3.49 mV (largest 8.67 and 9.53 mV), so on the schematic the comparators alone account for the ramp's drift at slow. Doubling the width of one group at a time gave 2.48 and 2.22 mV for the whole latch, 2.56 and 2.30 mV for its NMOS alone, 2.16 and 1.85 mV for the clocked switches and 1.68 and 1.44 mV for the latch at four times the width, so the latch NMOS and the clocked switches carry most of it, through a gain from the input that changes with supply and temperature. The latch NMOS and the switches both at twice the width gave 1.57 and 1.34 mV, and with the latch NMOS at four times 1.28 and 1.05 mV. That pair of changes moved the aperture at slow from 0.500 to 0.681 ns (convert bench, schematic), past its 0.6 ns bound. With the clock driver also at twice the width it came back to 0.540 ns, with an ENOB of 3.95 bit and no code error, but the ramp bench at slow on that variant stopped at both seeds with a corner trip point outside its extended bracket. Not kept.
-   3. The comparator's reset and equalising PMOS at twice the width, tried on the extracted netlist of the slice in a scratch copy (not drawn). The ramp bench at slow gave 22.25 mV at seed 2 (tap 4), with moves of both signs from -22.25 to +13.25 mV and 17 bracket extensions, and stopped at seed 1 on 'timestep too small' 71 ns into the search. Not kept. The selected trip points at slow on the extracted slice thus move by more than any copy of the offset bench on the same extracted slice (10.5 and 10.1 mV at most, seeds 1 and 2, scratch runs), so a share of the drift comes from the whole circuit at -40 C and not from the comparator's offset. Open.
+   3. The comparator's reset and equalising PMOS at twice the width, tried on the extracted netlist of the slice in a scratch copy (not drawn). The ramp bench at slow gave 22.25 mV at seed 2 (tap 4), with moves of both signs from -22.25 to +13.25 mV and 17 bracket extensions, and stopped at seed 1 on 'timestep too small' 71 ns into the search. Not kept. The selected trip points at slow on the extracted slice thus move by more than any copy of the offset bench on the same extracted slice (10.5 and 10.1 mV at most, seeds 1 and 2, scratch runs), so a share of the drift comes from the whole circuit at -40 C and not from the comparator's offset. With the input set 1 ns in place of 0.75 ns before each edge (scratch run of the ramp bench at slow on the unchanged extracted slice, seed 1) the moves stayed within 1 mV of those of the sign-off run (-27.25 mV at tap 1 again) with 28 reversals, so the settling of the input before the edge is not the cause. Seed 2 of that run stopped in the search with a trip point outside its bracket. Open.
 
 KLU stopped the ramp bench at its first operating point
    With ``.option klu`` (about 10% less time a cycle at slow), a trial run of the ramp bench stopped on a singular-matrix warning at a noise node (#noi) of the PSP devices in the first operating-point attempt, which ngspice then solves by gmin stepping as it does with the default solver. Fix: the bench let that warning alone through, and every other singular matrix still stopped the run. On the extracted slice the same first attempt names a latch node (xlatch_reset_pulse, xlatch_state of slice 0), and the clean-clone run of revision 895acd8 lost both ramp runs at tt on it. Fix: a singular matrix is let through wherever it stands only when the next line starts gmin stepping and the stepping completes (spice.Screen); any other stops the run.
