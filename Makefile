@@ -49,3 +49,11 @@ layout-png: build/layout/slice.gds
 
 crossings: layout
 	signoff run signoff/crossings/crossings.toml --out build/crossings
+
+.PHONY: plots
+
+RUNS ?= build/signoff/gieflashselect/spec
+PLOTS ?= ramp convert kickback model
+
+plots: deps layout-png
+	$(PYTHON) -m gieflashselect.plots --runs $(RUNS) --out doc $(PLOTS)

@@ -50,13 +50,13 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 | circuits/ | input_buffer, ladder, comparator, clock_gate, output_latch, slice, flash_core |
 | rtl/decoder.sv | pipelined Wallace-tree ones counter |
 | benches/ | ngspice decks of the sign-off benches, their fixtures, the d_cosim wrapper of the decoder |
-| gieflashselect/ | measurements of the benches, trip search and selection (Python) |
+| gieflashselect/ | measurements of the benches, trip search and selection, the datasheet plots (Python) |
 | layout/ | KLayout script of the slice from the kit's PCells (`make layout`) and the script of its PNG (`make layout-png`) |
 | sizing/ | device and inverter tables and their generator |
 | signoff/ | sign-off configurations of the core (gieflashselect.toml) and the drawn slice (slice.toml), the locked limits and the pending list |
 | signoff/crossings/ | the crossings of the supply, temperature and passive corners, run outside CI by `make crossings` |
 | tests/ | pytest tests of the measurements, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, crossings, the slice layout plot |
+| doc/ | design review, design failures, crossings, the slice layout plot, the plots of the bench records (`make plots`) |
 
 ## Results
 
@@ -99,6 +99,16 @@ The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone 
 | wiring | 42.3 fF (outp 5.5, outn 5.5, clkc 3.8, inp 2.8, inn 2.7) | `signoff run signoff/slice.toml` |
 | decision.delay_ns, tt / slow / fast | 0.240 / 0.337 / 0.296 (0.9 max) | `signoff run signoff/slice.toml`, revision 25bfa09 |
 | resolve trip point at tap 8, slow, -40 C | -0.02 mV | resolve bench, revision 25bfa09, extracted |
+
+The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision fc67952 on the extracted slice, drawn with `make plots PLOTS="ramp convert kickback"` because that run has no model folder.
+
+| Plot | Contents |
+|---|---|
+| ramp_tt.png, ramp_slow.png, ramp_fast.png | code against the differential input on the 100-cycle ramp, seeds 1 and 2, with the ideal staircase |
+| convert_spectrum.png | spectrum of the 64 converted samples in dBFS at each corner, with convert.enob (bins below -60 dBFS are not drawn) |
+| kickback_taps_tt.png, kickback_taps_slow.png, kickback_taps_fast.png | deviation of each tap from its quiet level over the measured cycles of the block with the larger peak, 60 slices firing |
+| kickback_lines.png | common-mode kick of the signal lines against their level before each edge, 60 and 15 slices firing |
+| model_dies.png | share of model dies within an INL and an ENOB at each corner and seed, the 90% points and the limits 0.6 LSB and 3.6 bit (not drawn yet) |
 
 The q window of the extracted slice is 0.331 ns (earliest change of q after the clock edge, energy bench, fast) to 1.337 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both from the run above. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). The rows of the model, of the decoder's own bench and of its flow are not built yet. Every open item, with its reason, is in signoff/pending.
 
