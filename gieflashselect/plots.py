@@ -20,7 +20,7 @@ SIZE = (6.4, 4.0)
 DPI = 100
 METADATA = {"Software": None, "Description": "drawn by gieflashselect/plots.py (make plots)"}
 
-RAMP_COLUMNS = ["sample", "level_mv", "code", "ideal_code", "thermometer"]
+RAMP_COLUMNS = ["sample", "level_mv", "code", "ideal_code", "model_code", "thermometer"]
 DIE_COLUMNS = ["die", "enob", "inl_lsb", "enob_nyquist"]
 INL_LIMIT = 0.6
 ENOB_LIMIT = 3.6
@@ -78,8 +78,9 @@ def read_ramp(path):
         level.append(1e-3 * number(path, line, row[1]))
         code.append(number(path, line, row[2], int))
         ideal.append(number(path, line, row[3], int))
-        if len(row[4]) != TAPS or set(row[4]) - {"0", "1"}:
-            raise records.RecordError(f"{path}:{line}: thermometer {row[4]!r} is not {TAPS} bits")
+        number(path, line, row[4], int)
+        if len(row[5]) != TAPS or set(row[5]) - {"0", "1"}:
+            raise records.RecordError(f"{path}:{line}: thermometer {row[5]!r} is not {TAPS} bits")
     code, ideal = np.array(code), np.array(ideal)
     if code.min() < 0 or code.max() >= CODES or ideal.min() < 0 or ideal.max() >= CODES:
         raise records.RecordError(f"{path}: code outside 0 to {CODES - 1}")

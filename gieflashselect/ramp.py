@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import COPIES, LSB, SLICES, TAPS, measure, selection, slice_index, spice
+from . import COPIES, LSB, SLICES, TAPS, measure, model, selection, slice_index, spice
 from .rtl import decoder_latency
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -600,15 +600,19 @@ def main():
             table.write(f"{tap + 1},{selected[tap]},{slice_index(tap + 1, selected[tap])},{1e3 * calibration[tap]:.3f},"
                         f"{1e3 * corner[tap]:.3f},{1e3 * (corner[tap] - calibration[tap]):.3f}\n")
     with open(folder / "ramp.csv", "w") as table:
-        table.write("sample,level_mv,code,ideal_code,thermometer\n")
+        table.write("sample,level_mv,code,ideal_code,model_code,thermometer\n")
         ideal_codes = measure.ideal_code(levels)
+        model_codes = model.convert(levels, corner)
         for index in range(levels.size):
             enabled = decisions[index][[slice_index(tap, selected[tap - 1]) for tap in range(1, TAPS + 1)]]
-            table.write(f"{index},{1e3 * levels[index]:.3f},{codes[index]},{ideal_codes[index]},{''.join(map(str, enabled))}\n")
+            table.write(f"{index},{1e3 * levels[index]:.3f},{codes[index]},{ideal_codes[index]},{model_codes[index]},{''.join(map(str, enabled))}\n")
 
+    match, difference = model.ramp_agreement(levels, codes, corner)
     print(f"codes_seen = {measure.codes_seen(codes)}")
     print(f"code_reversals = {measure.code_reversals(codes)}")
     print(f"decoder_mismatches = {int(np.count_nonzero(codes != ones))}")
+    print(f"model_match_pct = {match:.4g}")
+    print(f"model_max_code_diff = {difference}")
     print(f"drift_max_mv = {1e3 * abs(drift):.4g}")
     print(f"drift_tap = {drift_tap}")
     print(f"selected_error_max_mv = {1e3 * abs(error):.4g}")

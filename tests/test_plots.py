@@ -10,10 +10,10 @@ def write_ramp(path, rows=20, garble=None):
     path.mkdir(parents=True)
     levels = np.linspace(-0.25, 0.25, rows)
     codes = measure.ideal_code(levels)
-    lines = ["sample,level_mv,code,ideal_code,thermometer"]
+    lines = ["sample,level_mv,code,ideal_code,model_code,thermometer"]
     for index, (level, code) in enumerate(zip(levels, codes)):
         thermometer = "1" * code + "0" * (TAPS - code)
-        lines.append(f"{index},{1e3 * level:.3f},{code},{code},{thermometer}")
+        lines.append(f"{index},{1e3 * level:.3f},{code},{code},{code},{thermometer}")
     if garble is not None:
         lines[garble] = lines[garble].replace(",", ";", 1)
     (path / "ramp.csv").write_text("\n".join(lines) + "\n")
