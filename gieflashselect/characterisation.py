@@ -391,6 +391,28 @@ def run_kick(bench, deck, vdd, temp, gain, sensitivity):
     return kick_shift(time_axis, bench.vector("clk"), lines, taps, session.last("vdd"), gain, sensitivity)
 
 
+def drift_fit(offsets, drift):
+    """Slope of each copy's drift against its offset, both input-referred, and the spread left
+    about that line (two degrees of freedom taken)."""
+    offsets, drift = np.asarray(offsets, dtype=float), np.asarray(drift, dtype=float)
+    if offsets.shape != drift.shape or offsets.size < 3:
+        raise ValueError("offsets and drifts differ in length or are too few")
+    centred = offsets - offsets.mean()
+    if not np.any(drift):
+        return 0.0, 0.0
+    slope = float(np.sum(centred * (drift - drift.mean())) / np.sum(centred ** 2))
+    residual = drift - drift.mean() - slope * centred
+    return slope, float(np.sqrt(np.sum(residual ** 2) / (drift.size - 2)))
+
+
+def write_copies(path, trips, gains, drift):
+    with open(path, "w") as table:
+        table.write("copy,calibration_mv,corner_mv,drift_mv\n")
+        for copy in range(OFFSET_COPIES):
+            table.write(f"{copy + 1},{1e3 * trips[0][copy] / gains[0]:.3f},{1e3 * trips[-1][copy] / gains[-1]:.3f},"
+                        f"{1e3 * drift[copy]:.3f}\n")
+
+
 def statistics(values):
     values = np.asarray(values, dtype=float)
     return float(np.mean(values)), measure.sample_sigma(values)
@@ -450,14 +472,17 @@ def main():
     last = len(conditions) - 1
     offsets = trips[0]
     drift = trips[last] / gains[last] - trips[0] / gains[0] if last else np.zeros(OFFSET_COPIES)
+    slope, spread = drift_fit(offsets / gains[0], drift)
+    write_copies(folder / "offset_copies.csv", trips, gains, drift)
     ladder_sigma = np.std(ladders[0], axis=0, ddof=1) / gains[0]
     parameters = model.Parameters(
         gain=gains[0],
         gain_corner=gains[last],
         offset_mean=float(np.mean(offsets)),
         offset_sigma=measure.sample_sigma(offsets),
+        drift_slope=slope,
         drift_mean=float(np.mean(drift)) * gains[last],
-        drift_sigma=(measure.sample_sigma(drift) if last else 0.0) * gains[last],
+        drift_sigma=spread * gains[last],
         pair_mean=float(np.mean(pair[0])),
         pair_sigma=measure.sample_sigma(pair[0]),
         pair_drift_mean=float(np.mean(pair[last] - pair[0])),
@@ -495,7 +520,9 @@ def main():
         "dies": inl.size,
         "offset_sigma_mv": 1e3 * parameters.offset_sigma,
         "offset_mean_mv": 1e3 * parameters.offset_mean,
+        "drift_slope": parameters.drift_slope,
         "drift_sigma_mv": 1e3 * parameters.drift_sigma,
+        "drift_total_sigma_mv": 1e3 * measure.sample_sigma(drift) * gains[last] if last else 0.0,
         "drift_mean_mv": 1e3 * parameters.drift_mean,
         "gain": parameters.gain,
         "gain_corner": parameters.gain_corner,

@@ -6,7 +6,8 @@ A copy's trip point, referred to the ADC input, is its tap's ideal threshold plu
     - pair offset                    signal followers' own offset
     span * (k - 8) / 7 + ladder[k]   replica span error and ladder residual at tap k
     kick[k]                          shift by the other 14 slices firing
-    drift                            from 1.2 V and 27 C to the corner's supply and temperature
+    drift                            from 1.2 V and 27 C to the corner's supply and temperature,
+                                     slope * (offset - its mean) / gain plus its own spread
     noise                            per decision
 
 Selection picks at each tap the copy whose measured trip point lies nearest the threshold, on
@@ -40,6 +41,7 @@ class Parameters:
     gain_corner: float
     offset_mean: float
     offset_sigma: float
+    drift_slope: float
     drift_mean: float
     drift_sigma: float
     pair_mean: float
@@ -110,13 +112,15 @@ def quantised(trips):
 def draw_die(parameters, rng):
     """Trip points of every copy at calibration (TAPS x COPIES) and the die's corner terms."""
     p = parameters
-    offsets = rng.normal(p.offset_mean, p.offset_sigma, (TAPS, COPIES)) / p.gain
+    comparator = rng.normal(p.offset_mean, p.offset_sigma, (TAPS, COPIES))
+    offsets = comparator / p.gain
     pair = rng.normal(p.pair_mean, p.pair_sigma)
     span = rng.normal(p.span_mean, p.span_sigma)
     ladder = rng.normal(0.0, np.asarray(p.ladder_sigma))
     calibration = (ideal() - pair + span * STEPS / 7 + ladder + np.asarray(p.kick_calibration))[:, None] + offsets
     corner = {
-        "drift": rng.normal(p.drift_mean, p.drift_sigma, (TAPS, COPIES)) / p.gain_corner,
+        "drift": p.drift_slope * (comparator - p.offset_mean) / p.gain
+        + rng.normal(p.drift_mean, p.drift_sigma, (TAPS, COPIES)) / p.gain_corner,
         "pair": rng.normal(p.pair_drift_mean, p.pair_drift_sigma),
         "span": rng.normal(p.span_drift_mean, p.span_drift_sigma),
     }

@@ -9,7 +9,7 @@ from gieflashselect import COPIES, LSB, TAPS, characterisation, model
 
 def quiet(**changes):
     values = dict(
-        gain=1.0, gain_corner=1.0, offset_mean=0.0, offset_sigma=0.0, drift_mean=0.0, drift_sigma=0.0,
+        gain=1.0, gain_corner=1.0, offset_mean=0.0, offset_sigma=0.0, drift_slope=0.0, drift_mean=0.0, drift_sigma=0.0,
         pair_mean=0.0, pair_sigma=0.0, pair_drift_mean=0.0, pair_drift_sigma=0.0, span_mean=0.0,
         span_sigma=0.0, span_drift_mean=0.0, span_drift_sigma=0.0, ladder_sigma=[0.0] * TAPS,
         kick_calibration=[0.0] * TAPS, kick_corner=[0.0] * TAPS, noise_calibration=0.0, noise_corner=0.0,
@@ -300,3 +300,22 @@ def test_noise_deck_takes_the_comparator_sizes():
     assert len(devices) == 8
     assert sum(" inp " in line for line in devices) == 2
     assert all("sg13_lv_nmos w=" in line and ";" not in line for line in devices)
+
+
+def test_drift_fit_known_slope_in_both_signs():
+    offsets = np.linspace(-20e-3, 20e-3, 40)
+    wobble = np.tile([1e-3, -1e-3], 20)
+    slope, spread = characterisation.drift_fit(offsets, 0.2 * offsets + wobble + 0.5e-3)
+    assert slope == pytest.approx(0.2, abs=0.01)
+    assert spread == pytest.approx(1e-3, rel=0.05)
+    slope, _ = characterisation.drift_fit(offsets, -0.2 * offsets + wobble)
+    assert slope == pytest.approx(-0.2, abs=0.01)
+    with pytest.raises(ValueError):
+        characterisation.drift_fit(offsets, offsets[:-1])
+
+
+def test_drift_follows_the_offset_with_its_slope():
+    parameters = quiet(offset_sigma=10e-3, drift_slope=0.25)
+    calibration, corner = model.draw_die(parameters, np.random.default_rng(2))
+    offsets = calibration - model.ideal()[:, None]
+    assert corner["drift"] == pytest.approx(0.25 * offsets)
