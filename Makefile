@@ -2,7 +2,7 @@ PYTHON ?= python3
 COSIM := build/cosim/decoder_cosim.vvp
 DECODER := rtl/decoder.sv
 
-.PHONY: all deps cosim tables synth test convert check
+.PHONY: all deps cosim logic tables synth test convert check
 
 all: cosim
 
@@ -11,6 +11,10 @@ cosim: $(COSIM)
 $(COSIM): $(DECODER) benches/decoder_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+logic:
+	mkdir -p build/logic
+	SIGNOFF_DIR=build/logic $(PYTHON) -m gieflashselect.logic
 
 tables:
 	$(PYTHON) sizing/sweep.py
