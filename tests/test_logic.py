@@ -57,6 +57,15 @@ def test_missing_or_garbled_results_fail(text):
         logic.read_results(text, NAMES)
 
 
+def test_reset_results():
+    text = "bit 0 at 2 ns: x, expected 0\ndecoder.unknown_outputs = 17\ndecoder.reset_compared_bits = 540\n"
+    assert logic.read_results(text, RESET_NAMES) == {"unknown_outputs": 17, "reset_compared_bits": 540}
+    with pytest.raises(logic.LogicError, match="printed twice"):
+        logic.read_results(text + "decoder.unknown_outputs = 0\n", RESET_NAMES)
+    with pytest.raises(logic.LogicError, match="no result for decoder.unknown_outputs"):
+        logic.read_results("decoder.reset_compared_bits = 540\n", RESET_NAMES)
+
+
 def decoder_copy(folder, patch=None, latency=None):
     copy = folder / "Copy"
     (copy / "rtl").mkdir(parents=True)
