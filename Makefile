@@ -49,3 +49,8 @@ layout-png: build/layout/slice.gds
 
 crossings: layout
 	signoff run signoff/crossings/crossings.toml --out build/crossings
+
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m gieflashselect.flow
