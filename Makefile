@@ -61,3 +61,8 @@ PLOTS ?= ramp convert kickback model
 
 plots: deps layout-png
 	$(PYTHON) -m gieflashselect.plots --runs $(RUNS) --out doc $(PLOTS)
+
+.PHONY: flow
+
+flow:
+	$(PYTHON) -m gieflashselect.flow
