@@ -139,3 +139,21 @@ Power measure read a vector that was not saved
 
 Supply of the flash core left floating
    With vdd and vss at the end of the 128 ports of flash_core, every device inside it was wired to a node named ``{vdd}`` in place of the supply, because ngspice 45 takes a node past the 100th port that shares its name with a parameter as that parameter. The supply delivered no current and the buffer outputs sat at -0.68 V (power deck, tt). A small deck with 100 and more ports showed the same. Fix: vdd and vss lead the port list of flash_core.
+
+Model
+-----
+
+Save lines cut short
+   The first model run failed on 'no vector xbuffer5.voutp', because ngspice cut a save line of several hundred names short without a warning. Fix: names are saved 16 to a command.
+
+A two-point ac sweep of one point
+   ``ac lin 2 1e6 f`` returned a single frequency here, so the attenuation near Nyquist had no second point and the bench stopped. Fix: one ac run a frequency.
+
+Integrated noise in a plot of another name
+   The noise plots are numbered on through a session (noise3 and noise4 after a reload), so ``setplot noise2`` failed. Fix: the integrated noise is read from the current plot just after the analysis, which is the integrated one, and must hold one value.
+
+Yield below 90% at slow
+   At slow the model gave 89.4% of dies at seed 2 and 96.7% at seed 1 with each copy's drift drawn apart from its offset (scratch run of revision 9b63730, extracted slice), against 90%. The offset run shows that a copy's move from 1.2 V and 27 C to 1.08 V and -40 C grows with its offset (slope 0.15 and 0.23, 40 copies), which is how a comparator whose gain from the input changes with supply and temperature behaves. With the drift fitted to the offset the yield is 84.0 and 94.2% (scratch run of revision 480dcc0), because the taps whose four copies all sit far from the threshold are the ones that move furthest. The tt and fast dies stay above 99% (scratch runs). The circuit cause is the drift above 4 mV of the comparator at slow. Open.
+
+Fault aimed at the model yield
+   A clocked switch of 2.5 um in place of 3 um on the minus side, in both schematic and layout, moved the offset mean to 13.2 and 16.3 mV and the model yield at tt to 83.1 and 51.9% (scratch runs). A planted fault must turn a passing item into a failing one, and the yield row already misses at slow, so that slip cannot be caught by it and is not an entry. The circuit fault is instead the input devices at minimum length, caught by the offset bench (11.9 and 16.2 mV against 15 mV), which also lowers the model yield at tt to 99.7 and 91.2% (scratch runs).

@@ -49,14 +49,15 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 |---|---|
 | circuits/ | input_buffer, ladder, comparator, clock_gate, output_latch, slice, flash_core |
 | rtl/decoder.sv | pipelined Wallace-tree ones counter |
-| benches/ | ngspice decks of the sign-off benches, their fixtures, the d_cosim wrapper of the decoder |
-| gieflashselect/ | measurements of the benches, trip search and selection, the datasheet plots (Python) |
+| benches/ | ngspice decks of the sign-off benches, their fixtures, the d_cosim wrapper of the decoder, the decoder's Icarus testbench and reset test |
+| gieflashselect/ | measurements of the benches, trip search and selection, the model and its characterisation bench (model.py, characterisation.py), the runners of the decoder's Icarus benches (`make logic`) and of its flow, the datasheet plots (Python) |
+| flow/ | the decoder's stock OpenROAD flow (flow/run.sh, `make flow`), its constraints and its timing script |
 | layout/ | KLayout script of the slice from the kit's PCells (`make layout`) and the script of its PNG (`make layout-png`) |
 | sizing/ | device and inverter tables and their generator |
 | signoff/ | sign-off configurations of the core (gieflashselect.toml) and the drawn slice (slice.toml), the locked limits and the pending list |
 | signoff/crossings/ | the crossings of the supply, temperature and passive corners, run outside CI by `make crossings` |
 | tests/ | pytest tests of the measurements, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design failures, crossings, the slice layout plot, the plots of the bench records (`make plots`) |
+| doc/ | datasheet, design review, design failures, crossings, the slice layout plot, the plots of the run records (`make plots`) |
 
 ## Results
 
@@ -114,7 +115,7 @@ The q window of the extracted slice is 0.331 ns (earliest change of q after the 
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI. In this revision the core's configuration (signoff/gieflashselect.toml) ends in SIGNOFF OPEN, so the core is not signed off, and the slice's (signoff/slice.toml) ends in SIGNOFF PASS, which is the last sign-off line that `make check` prints.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13, Yosys, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI. In this revision the core's configuration (signoff/gieflashselect.toml) ends in SIGNOFF OPEN, so the core is not signed off, and the slice's (signoff/slice.toml) ends in SIGNOFF PASS, which is the last sign-off line that `make check` prints.
 
 On a fresh machine two commands do the set-up:
 
