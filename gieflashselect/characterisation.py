@@ -26,7 +26,7 @@ KICK_CYCLES = 6
 KICK_MEASURED = 3
 KICK_INPUT = 0.5 * LSB
 # the comparator integrates from its clocked devices' edge to its decision, 0.1 to 0.4 ns after
-# the spine edge at tt; the kick is averaged over that window
+# the clk pin's edge at tt; the kick is averaged over that window
 KICK_WINDOW = (0.1e-9, 0.4e-9)
 BEFORE_EDGE = 10e-12
 # noise bandwidth of an integration over about 0.1 ns, 1 / (2 T)

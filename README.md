@@ -61,7 +61,7 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-The core's figures below come from one `make check` of revision 25bfa09 on a clean clone (build/signoff/gieflashselect/spec), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only, 50 devices and 157 coupling capacitors, as in each run's cells.spice), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 13 min of wall time and 21,660 s of CPU on eight cores.
+The core's figures below come from one `make check` of revision b3b86f7 on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only, 50 devices and 157 coupling capacitors, as in each run's cells.spice), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 36 min of wall time and 35,723 s of CPU on eight cores. The circuits and layout are those of revision 25bfa09, and every figure of the transistor rows equals that revision's.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -79,14 +79,25 @@ The core's figures below come from one `make check` of revision 25bfa09 on a cle
 | analog_power | power.analog_mw | 7.5 max | 4.50 | | |
 | comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 11.3 / 12.6 | | |
 | ramp_codes | ramp.codes_seen, seeds 1 / 2 | 16 min | 16 / 16 | 16 / 16 | 16 / 16 |
+| model_agreement | ramp.model_match_pct, seeds 1 / 2 | 97 min | 99 / 99 | 58 / 62 (open) | 99 / 100 |
+| model_code_difference | ramp.model_max_code_diff, seeds 1 / 2 | 1 max | 1 / 1 | 2 / 2 (open) | 1 / 0 |
+| model_yield | model.yield_pct, seeds 1 / 2 | 90 min | 99.9 / 99.2 | 94.2 / 84.0 (open) | 99.8 / 99.6 |
+| nyquist_enob (stretch) | model.enob_nyquist_p10 (bit), seeds 1 / 2 | 3.5 min | 3.84 / 3.81 | 3.68 / 3.62 | 3.85 / 3.82 |
+| | model.inl_p90_lsb, seeds 1 / 2 | | 0.395 / 0.432 | 0.551 / 0.631 | 0.394 / 0.428 |
+| | model.cpu_s, seeds 1 / 2 | | 225 / 231 | 493 / 417 | 402 / 399 |
 | ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 1 / 0 (open) | 30 / 23 (open) | 0 / 0 |
 | ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 1.25 / 0.75 | 27.25 / 19.75 (open) | 6.25 / 4.75 (open) |
 | | ramp.selected_error_max_mv, seeds 1 / 2 | | 11.28 / 14.58 | 13.03 / 14.42 | 13.25 / 15.74 |
-| | ramp.cpu_s, seeds 1 / 2 | | 2,091 / 2,179 | 2,792 / 2,805 | 2,260 / 2,367 |
+| | ramp.cpu_s, seeds 1 / 2 | | 3,236 / 3,349 | 3,961 / 3,992 | 3,266 / 3,363 |
 | buffer_end_tap | buffer.end_tap_error_mv | 0.5 max | 0.054 | 0.109 | 0.142 |
 | buffer_gain | buffer.gain | 0.95 min | 0.978 | 0.975 | 0.978 |
 | buffer_headroom | buffer.headroom_v | 0.2 min | 0.460 | 0.250 | 0.695 |
 | buffer_vgs | buffer.vgs_v | 0.53 max | | 0.487 | |
+| decoder_bench, decoder_vectors | decoder.failures, decoder.checked_vectors | 0 max, 10,000 min | 0, 13,037 | | |
+| decoder_reset | decoder.unknown_outputs | 0 max | 0 | | |
+| decoder_route | flow.route_violations | 0 max | 0 | | |
+| decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.187, 0.121 | | |
+| decoder_power (stretch) | flow.power_mw | | 9.86 | | |
 
 The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 352 cycles at tt and 360 at fast, and 452 to 454 at slow, where the corner search extends its brackets 20 and 21 times.
 
@@ -101,7 +112,7 @@ The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone 
 | decision.delay_ns, tt / slow / fast | 0.240 / 0.337 / 0.296 (0.9 max) | `signoff run signoff/slice.toml`, revision 25bfa09 |
 | resolve trip point at tap 8, slow, -40 C | -0.02 mV | resolve bench, revision 25bfa09, extracted |
 
-The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision fc67952 on the extracted slice, drawn with `make plots PLOTS="ramp convert kickback"` because that run has no model folder.
+The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision b3b86f7 on the extracted slice (`make plots RUNS=...`).
 
 | Plot | Contents |
 |---|---|
@@ -109,9 +120,17 @@ The plots in doc/ other than the slice layout are drawn by `make plots` from the
 | convert_spectrum.png | spectrum of the 64 converted samples in dBFS at each corner, with convert.enob (bins below -60 dBFS are not drawn) |
 | kickback_taps_tt.png, kickback_taps_slow.png, kickback_taps_fast.png | deviation of each tap from its quiet level over the measured cycles of the block with the larger peak, 60 slices firing |
 | kickback_lines.png | common-mode kick of the signal lines against their level before each edge, 60 and 15 slices firing |
-| model_dies.png | share of model dies within an INL and an ENOB at each corner and seed, the 90% points and the limits 0.6 LSB and 3.6 bit (not drawn yet) |
+| model_dies.png | share of model dies within an INL and an ENOB at each corner and seed, the 90% points and the limits 0.6 LSB and 3.6 bit |
 
-The q window of the extracted slice is 0.331 ns (earliest change of q after the clock edge, energy bench, fast) to 1.337 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both from the run above. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). The rows of the model, of the decoder's own bench and of its flow are not built yet. Every open item, with its reason, is in signoff/pending.
+The q window of the extracted slice is 0.331 ns (earliest change of q after the clock edge, energy bench, fast) to 1.337 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both from the run above. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). Every open item, with its reason, is in signoff/pending.
+
+The model (gieflashselect/model.py) takes its parameters from the model bench (gieflashselect/characterisation.py), which simulates at the corner and seed of its run: 24 copies of the input buffer with its ladder and 24 ladders alone with mismatch, 40 extracted slices at the buffered common mode (offset, drift from 1.2 V and 27 C, clock skew), a .noise run of the comparator's input devices and a short run of flash_core with 15 slices firing (kick shift). It then runs 1000 dies from a fixed seed. Its noise figure is an estimate, because ngspice has no periodic noise analysis: the input devices' noise integrated from 1 kHz to 5 GHz at their bias point, 0.70 mV rms at tt referred to the input. At slow the model's codes fall away from the ramp's because the slices there decide with a memory of the cycle before (Design failures, Reversals at slow), which the model does not hold.
+
+The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) and from the kit's stock OpenROAD flow (flow/run.sh), all in the run above. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are the q window above plus the clock spine (0.382 and 1.454 ns from the clk pin). The decoder has 833 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.86 mW at typical and 500 MHz with every q bit toggling in half the cycles, 7.33 mW of it in the clock tree and clock pins. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 60 s of CPU and the flow bench 130 s.
+
+Three planted faults of the core (tests/faults/) were caught in the run above: the unbalanced bottom replica by buffer_end_tap, the dropped carry by decoder_bench, and the comparator input devices at minimum length by comparator_offset, which also lowers the model yield at tt to 91.2% at seed 2 (scratch run of the model bench on the patched copy). The fourth, the narrow clock switch of the slice's layout, is caught by LVS in the slice's configuration, in the same run.
+
+The datasheet is doc/datasheet.rst.
 
 ## Set-up and use
 
