@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import LSB, TAPS, measure, model, records, spice
-from .ramp import ROOT, write_deck
+from . import LSB, SLICES, TAPS, measure, model, records, spice
+from .ramp import ROOT, one_a_tap, subcircuits, write_deck
 
 SEARCH_VDD = 1.2
 SEARCH_TEMP = 27.0
@@ -39,14 +39,15 @@ MOS = "n.xfollow.nsg13_lv_pmos"
 
 def deck_lines(name, header, netlist):
     lines = [f"model {name}", f".include {header}", f".include {netlist}"]
-    if "slice" not in spice_subcircuits(netlist):
+    if "slice" not in subcircuits(Path(netlist).read_text()):
         lines.append(f".include {ROOT / 'circuits' / 'slice.spice'}")
     return lines
 
 
-def spice_subcircuits(netlist):
-    from .ramp import subcircuits
-    return subcircuits(Path(netlist).read_text())
+def write(folder, name, lines):
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
 
 
 def buffer_deck(folder, header, netlist):
@@ -77,9 +78,7 @@ def buffer_deck(folder, header, netlist):
     lines += [f"xbuffer{copy} plus minus topref botref vdd 0 buffer_copy" for copy in range(BUFFER_COPIES)]
     lines += [f"xladder{copy} ladtop ladbot 0 ladder_copy" for copy in range(LADDER_COPIES)]
     lines.append(".end")
-    deck = folder / "model_buffer.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    return write(folder, "model_buffer", lines)
 
 
 def offset_deck(folder, header, netlist):
@@ -90,9 +89,7 @@ def offset_deck(folder, header, netlist):
         f".include {ROOT / 'benches' / 'offset_copies.inc'}",
         ".end",
     ]
-    deck = folder / "model_offset.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    return write(folder, "model_offset", lines)
 
 
 def input_devices():
@@ -126,9 +123,7 @@ def noise_deck(folder, header, netlist):
         *input_devices(),
         ".end",
     ]
-    deck = folder / "model_noise.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    return deck
+    return write(folder, "model_noise", lines)
 
 
 class Bench:
@@ -339,7 +334,7 @@ def run_noise(bench, deck, vdd, temp):
         raise ValueError(f"inoise_total has {total.size} values, one expected")
     noise = float(total[0])
     bench.check_temperature(DEVICE, temp)
-    return noise, gm, float(np.log(gm_up / gm) / CM_STEP)
+    return noise, float(np.log(gm_up / gm) / CM_STEP)
 
 
 def kick_shift(time_axis, clock, lines, taps, supply, gain, sensitivity):
@@ -378,8 +373,9 @@ def kick_shift(time_axis, clock, lines, taps, supply, gain, sensitivity):
 def run_kick(bench, deck, vdd, temp, gain, sensitivity):
     session = bench.session
     bench.condition(vdd, temp, clock=True)
-    for index in range(60):
-        session.command(f"alter venable{index} dc = {vdd if index % 4 == 0 else 0:g}")
+    enabled = one_a_tap(np.zeros(TAPS, dtype=int))
+    for index in range(SLICES):
+        session.command(f"alter venable{index} dc = {vdd if enabled[index] else 0:g}")
     session.command(f"alter vinp dc = {bench.vincm + KICK_INPUT / 2:.6f}")
     session.command(f"alter vinn dc = {bench.vincm - KICK_INPUT / 2:.6f}")
     nodes = ["clk", "vdd", "xcore.voutp", "xcore.voutn"] + [f"xcore.t{tap}" for tap in range(1, TAPS + 1)]
@@ -459,7 +455,7 @@ def main():
     # noise and common-mode sensitivity of the input stage
     noises, sensitivities = [], []
     for supply, temperature in conditions:
-        noise, gm, sensitivity = run_noise(bench, decks["noise"], supply, temperature)
+        noise, sensitivity = run_noise(bench, decks["noise"], supply, temperature)
         noises.append(noise)
         sensitivities.append(sensitivity)
 
