@@ -157,3 +157,6 @@ Yield below 90% at slow
 
 Fault aimed at the model yield
    A clocked switch of 2.5 um in place of 3 um on the minus side, in both schematic and layout, moved the offset mean to 13.2 and 16.3 mV and the model yield at tt to 83.1 and 51.9% (scratch runs). A planted fault must turn a passing item into a failing one, and the yield row already misses at slow, so that slip cannot be caught by it and is not an entry. The circuit fault is instead the input devices at minimum length, caught by the offset bench (11.9 and 16.2 mV against 15 mV), which also lowers the model yield at tt to 99.7 and 91.2% (scratch runs).
+
+Model codes two above the ramp's at slow
+   The first clean-clone run with the model comparison (revision 6e98cb6, extracted slice) gave a largest difference of 2 codes at slow at both seeds, where one was expected, and a match of 58 and 62%. On the rising ramp at slow, slices read 1 on one sample and 0 on the next with more overdrive (seed 1, samples 35 and 36: taps 5 and 6 at 27 and 7 mV above their corner trip points), so the transistors' code falls one or two below the model's on every other sample. The model takes the trip points bisected at the corner and holds no memory of the previous decision. The cause is that of Reversals at slow. Open, on the pending list with the run's figures.
