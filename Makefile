@@ -1,6 +1,13 @@
 PYTHON ?= python3
 COSIM := build/cosim/decoder_cosim.vvp
 DECODER := rtl/decoder.sv
+VENV := build/venv
+SPICE_TOOLS := $(patsubst %/,%,$(dir $(shell command -v ngspice)))
+
+# Python packages live in the venv, because Debian's own python3 refuses pip.
+# The folder of ngspice goes ahead of /usr/bin, because Debian's Icarus 12 there
+# cannot compile the decoder and d_cosim loads the libvvp installed with ngspice.
+export PATH := $(CURDIR)/$(VENV)/bin:$(if $(SPICE_TOOLS),$(SPICE_TOOLS):)$(PATH)
 
 .PHONY: all deps cosim logic tables synth test convert check
 
@@ -12,24 +19,29 @@ $(COSIM): $(DECODER) benches/decoder_cosim.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-logic:
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+logic: deps
 	mkdir -p build/logic
 	SIGNOFF_DIR=build/logic $(PYTHON) -m gieflashselect.logic
 
-tables:
+tables: deps
 	$(PYTHON) sizing/sweep.py
 
 synth:
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -p "read_slang $(DECODER); synth -top decoder; check -assert; tee -o build/synth/decoder.stat stat"
 
-deps:
-	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
-
 test: deps cosim
 	$(PYTHON) -m pytest -q
 
-convert: deps cosim
+convert: deps cosim layout
 	signoff sim signoff/gieflashselect.toml convert --corner tt
 
 check: test layout
@@ -51,7 +63,7 @@ layout-png: build/layout/slice.gds
 
 .PHONY: crossings
 
-crossings: layout
+crossings: deps layout
 	signoff run signoff/crossings/crossings.toml --out build/crossings
 
 .PHONY: plots
@@ -64,5 +76,5 @@ plots: deps layout-png
 
 .PHONY: flow
 
-flow:
+flow: deps
 	$(PYTHON) -m gieflashselect.flow

@@ -56,7 +56,7 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 | sizing/ | device and inverter tables and their generator |
 | signoff/ | sign-off configurations of the core (gieflashselect.toml) and the drawn slice (slice.toml), the locked limits and the pending list |
 | signoff/crossings/ | the crossings of the supply, temperature and passive corners, run outside CI by `make crossings` |
-| tests/ | pytest tests of the measurements, test inputs (cases/) and planted faults (faults/) |
+| tests/ | pytest tests of the measurements and of the make targets, test inputs (cases/) and planted faults (faults/) |
 | doc/ | datasheet, design review, design failures, crossings, the slice layout plot, the plots of the run records (`make plots`) |
 
 ## Results
@@ -134,13 +134,21 @@ The datasheet is doc/datasheet.rst.
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13, Yosys, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI. In this revision the core's configuration (signoff/gieflashselect.toml) ends in SIGNOFF OPEN, so the core is not signed off, and the slice's (signoff/slice.toml) ends in SIGNOFF PASS, which is the last sign-off line that `make check` prints.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with libngspice, Icarus Verilog 13 in the folder of ngspice, Yosys, KLayout, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list (signoff/pending), which is printed by CI. In this revision the core's configuration (signoff/gieflashselect.toml) ends in SIGNOFF OPEN, so the core is not signed off, and the slice's (signoff/slice.toml) ends in SIGNOFF PASS, which is the last sign-off line that `make check` prints.
 
 On a fresh machine two commands do the set-up:
 
 | Command | Does |
 |---|---|
-| `make convert` | installs the Python packages, builds the decoder for d_cosim and runs the typical conversion (the main job) |
-| `make check` | the test command: installs, builds, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make convert` | makes the Python environment, draws the slice, builds the decoder for d_cosim and runs the typical conversion (`signoff sim signoff/gieflashselect.toml convert --corner tt`), the main job |
+| `make check` | the test command: makes the same, runs pytest, then `signoff run` on each configuration in signoff/ |
 
-`.ci/run` installs the system packages and calls `make check`.
+The Python packages of requirements.txt (numpy, matplotlib, pytest) are installed into a virtual environment in build/venv, made by `python3 -m venv`, because Debian's own python3 refuses pip. The environment is made again whenever requirements.txt changes. Every make recipe runs with build/venv/bin first on PATH, so the benches' `python3 -m gieflashselect...` commands use it, and with the folder of ngspice next, because the Icarus Verilog 12 of Debian in /usr/bin cannot compile the decoder. The `signoff` command starts its own Python by an absolute path in isolated mode, so the environment does not reach it. Every target that simulates (convert, check, crossings) first builds what its configurations name: the slice's GDS (build/layout/slice.gds), the decoder image of d_cosim (build/cosim/decoder_cosim.vvp) and the environment. tests/test_make.py checks this on a dry run of make in a copy of the tree without build/.
+
+`.ci/run` installs the Debian packages below with apt-get when it runs as root and they are missing. It then stops if make, patch, ngspice, iverilog, vvp, yosys, klayout, openroad, signoff, python3 or the venv module of python3 is missing, and calls `make check`.
+
+| Package | Used by |
+|---|---|
+| make | the two set-up commands and the planted faults' builds |
+| patch | the tests and the planted faults |
+| python3-venv | the Python environment in build/venv (it brings python3) |
