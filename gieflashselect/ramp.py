@@ -1,6 +1,8 @@
-"""Ramp bench: trip search and selection at power-up conditions, then a 100-cycle ramp at the corner."""
+"""Ramp bench: every copy's trip point on a short deck of the whole netlist at power-up conditions,
+selection, then the selected trip points again and a 100-cycle ramp at the corner on the whole circuit."""
 
 import os
+import re
 import resource
 import sys
 import time
@@ -13,30 +15,27 @@ from . import COPIES, LSB, SLICES, TAPS, measure, model, selection, slice_index,
 from .rtl import decoder_latency
 
 ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "circuits" / "flash_core.spice"
 COSIM = ROOT / "benches" / "decoder_cosim.inc"
 COSIM_IMAGE = ROOT / "build" / "cosim" / "decoder_cosim.vvp"
 
 SEARCH_VDD = 1.2
 SEARCH_TEMP = 27.0
-# the staircase only ranks copies to a few mV; bisection and conversion need the fine tolerance,
-# because at 1e-3 a trip point moved by about 3 mV with the slice's last decision.  An option
-# changed in a paused transient does not take effect, so each tolerance gets its own load.
-COARSE_RELTOL = 1e-3
-FINE_RELTOL = 3e-4
+# 1e-3 moved trip points by up to 7 mV against 3e-4 on the short deck, while 3e-4 and 1e-4 agree
+# within the bisection's resolution.  An option changed in a paused transient does not take
+# effect, so a tolerance would need a load of its own.
+RELTOL = 3e-4
 
-WARMUP = 3
-STAIR_LOW = -0.262
-STAIR_STEP = 0.008
-STAIR_STEPS = 66
-SETTLE = 4
-END_TAPS = (1, 15)
-PRIOR_SLOPE = 0.025
-HALF_BRACKET = 0.008
-BISECT_STEPS = 5
-EXTENSIONS = 2
-SEARCH_EXTENSIONS = 3
-MOST_CANDIDATES = 17
-SPREAD_FLOOR = 0.001
+# short deck
+SHORT_WARMUP = 2
+TRANSFER_LEVELS = np.linspace(-0.3, 0.3, 13)
+COARSE_HALF = 0.064
+COARSE_STEPS = 5
+FINE_MARGIN = 0.002
+FINE_STEPS = 4
+FINE_EXTENSIONS = 3
+LOW_STEP = LSB
+SHORT_READ = 0.875
 
 CORNER_WARMUP = 4
 DRIFT_BUDGET = 0.004
@@ -48,7 +47,7 @@ LOW_MARGIN = 0.008
 RAMP_SAMPLES = 100
 READ_PHASE = 0.625
 SETTLED_LEAD = 50e-12
-PHASES = ("staircase", "settling", "calibration", "warmup", "corner", "ramp", "latency")
+PHASES = ("settling", "coarse", "fine", "warmup", "corner", "ramp", "latency")
 
 # devices that show the temperature and supply in effect, and devices whose mismatch draws must
 # agree between the loads of the netlist
@@ -203,15 +202,6 @@ class Job:
         return self.bisection.result()
 
 
-def refine(decide, low, high, steps=BISECT_STEPS, extensions=EXTENSIONS):
-    """Trip point between low and high by bisection, moving past an edge of the bracket at most
-    `extensions` times; decide(level) gives the slice's decision at that input."""
-    job = Job(None, low, high, steps, extensions)
-    while not job.done:
-        job.update(decide(job.probe))
-    return job.result()
-
-
 def bisect_together(flash, jobs):
     """Bisect several slices in rounds: a low cycle, then one probe of every unfinished job in
     rising order.  A slice decides high after its own probe, and the slice after it then starts
@@ -236,13 +226,12 @@ def bisect_together(flash, jobs):
             pending.append((job, flash.cycle))
 
 
-def plan(latency):
+def plan(latency, fine_groups=2):
     """Cycles of each phase when no bracket is extended."""
-    batches = [len(END_TAPS), TAPS - len(END_TAPS), MOST_CANDIDATES - TAPS]
     return {
-        "staircase": WARMUP + STAIR_STEPS + 1,
-        "settling": SETTLE,
-        "calibration": sum((jobs + 1) * BISECT_STEPS + 1 for jobs in batches if jobs),
+        "settling": SHORT_WARMUP,
+        "coarse": COARSE_STEPS * COPIES,
+        "fine": fine_groups * FINE_STEPS * 2,
         "warmup": CORNER_WARMUP,
         "corner": (TAPS + 1) * DRIFT_STEPS + 1,
         "ramp": RAMP_SAMPLES,
@@ -250,45 +239,8 @@ def plan(latency):
     }
 
 
-def staircase_levels():
-    return STAIR_LOW + STAIR_STEP * np.arange(STAIR_STEPS)
-
-
 def ramp_levels():
     return np.linspace(-8 * LSB, 8 * LSB, RAMP_SAMPLES)
-
-
-def coarse_trips(low, high):
-    """Bracket centres as TAPS x COPIES, nan where the staircase did not bracket the trip point."""
-    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
-    if low.shape != (SLICES,) or high.shape != (SLICES,):
-        raise ValueError(f"brackets must hold {SLICES} slices")
-    inside = np.isfinite(low) & np.isfinite(high)
-    centres = np.full(SLICES, np.nan)
-    centres[inside] = 0.5 * (low[inside] + high[inside])
-    return centres.reshape(TAPS, COPIES)
-
-
-def second_copies(predicted, refined, margin, count):
-    """Copies to bisect besides those already done: at most one a tap, whose predicted distance from
-    the threshold is less than margin beyond the best refined one of its tap, smallest gap first."""
-    predicted = np.asarray(predicted, dtype=float)
-    refined = np.asarray(refined, dtype=float)
-    if predicted.shape != (TAPS, COPIES) or refined.shape != (TAPS, COPIES):
-        raise ValueError(f"trip points must be {TAPS} x {COPIES}")
-    ideal = selection.thresholds()
-    gaps = []
-    for tap in range(TAPS):
-        done = ~np.isnan(refined[tap])
-        if not done.any():
-            raise ValueError(f"tap {tap + 1} has no bisected copy")
-        best = np.abs(refined[tap, done] - ideal[tap]).min()
-        distance = np.abs(predicted[tap] - ideal[tap]) - best
-        distance[done | np.isnan(predicted[tap])] = np.inf
-        copy = int(np.argmin(distance))
-        if distance[copy] < margin:
-            gaps.append((distance[copy], tap + 1, copy))
-    return [(tap, copy) for _, tap, copy in sorted(gaps)[:count]]
 
 
 def one_a_tap(copies):
@@ -377,7 +329,7 @@ class Flash:
         self.advance()
 
 
-def write_deck(folder, header, netlist, name, reltol, decoder):
+def write_deck(folder, header, netlist, name, reltol, decoder, core=CORE):
     lines = [
         f"ramp {name}",
         f".include {header}",
@@ -388,7 +340,7 @@ def write_deck(folder, header, netlist, name, reltol, decoder):
     if "slice" not in subcircuits(Path(netlist).read_text()):
         lines.append(f".include {ROOT / 'circuits' / 'slice.spice'}")
     lines += [
-        f".include {ROOT / 'circuits' / 'flash_core.spice'}",
+        f".include {core}",
         ".param en_copy0=1 en_copy1=1 en_copy2=1 en_copy3=1",
         f".include {ROOT / 'benches' / 'core_fixture.inc'}",
     ]
@@ -400,6 +352,270 @@ def write_deck(folder, header, netlist, name, reltol, decoder):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def short_core(text):
+    """flash_core with the signal pair of each slice fed from the lines through a source of its own.
+
+    The instances keep their order, so the mismatch draws are those of flash_core; the sources
+    come last and draw nothing.  voffsetp<s> and voffsetn<s> each carry half of the slice's
+    differential offset.
+    """
+    lines, rewired = [], []
+    for line in text.splitlines():
+        match = re.match(r"^xslice(\d+) voutp voutn (.*)$", line)
+        if match:
+            index = int(match.group(1))
+            rewired.append(index)
+            line = f"xslice{index} inp{index} inn{index} {match.group(2)}"
+        elif line.startswith(".ends flash_core"):
+            for index in range(SLICES):
+                lines.append(f"voffsetp{index} inp{index} voutp dc 0")
+                lines.append(f"voffsetn{index} voutn inn{index} dc 0")
+        lines.append(line)
+    if rewired != list(range(SLICES)):
+        raise ValueError(f"flash_core does not hold slices 0 to {SLICES - 1} on voutp and voutn in order")
+    if not any(line.startswith(".ends flash_core") for line in lines):
+        raise ValueError("flash_core has no end")
+    return "\n".join(lines) + "\n"
+
+
+def write_short_deck(folder, header, netlist, reltol):
+    core = folder / "short_core.spice"
+    core.write_text(short_core(CORE.read_text()))
+    return write_deck(folder, header, netlist, "short", reltol, decoder=False, core=core)
+
+
+class Transfer:
+    """Signal-line difference against the input, from operating points of the loaded circuit, so
+    that an offset at a slice's pair is referred to the input through its own buffer."""
+
+    def __init__(self, levels, differences):
+        self.levels = np.asarray(levels, dtype=float)
+        self.differences = np.asarray(differences, dtype=float)
+        if self.levels.shape != self.differences.shape or self.levels.size < 3:
+            raise ValueError("transfer needs three or more levels")
+        if np.any(np.diff(self.levels) <= 0) or np.any(np.diff(self.differences) <= 0):
+            raise ValueError("the transfer must rise with the input")
+        if not np.any(self.levels == 0):
+            raise ValueError("the transfer has no point at zero input")
+        self.zero = float(self.differences[self.levels == 0][0])
+
+    @property
+    def gain(self):
+        return float((self.differences[-1] - self.differences[0]) / (self.levels[-1] - self.levels[0]))
+
+    def refer(self, offset):
+        """Input at which the lines differ by `offset` more than at zero input; infinities pass."""
+        offset = np.asarray(offset, dtype=float)
+        difference = self.zero + offset
+        finite = np.isfinite(difference)
+        if np.any((difference[finite] < self.differences[0]) | (difference[finite] > self.differences[-1])):
+            raise ValueError("an offset lies outside the measured transfer")
+        return np.where(finite, np.interp(np.where(finite, difference, self.zero), self.differences, self.levels), offset)
+
+
+def measure_transfer(session, vincm, levels=TRANSFER_LEVELS):
+    differences = []
+    for level in levels:
+        session.command(f"alter vinp dc = {vincm + level / 2:.9f}")
+        session.command(f"alter vinn dc = {vincm - level / 2:.9f}")
+        session.command("op")
+        differences.append(session.last("xcore.voutp") - session.last("xcore.voutn"))
+        session.command("destroy all")
+    session.command(f"alter vinp dc = {vincm:.9f}")
+    session.command(f"alter vinn dc = {vincm:.9f}")
+    return Transfer(levels, differences)
+
+
+class Short:
+    """The short deck inside its paused transient.
+
+    The offsets for an edge are set 0.625 periods after the edge before, as the input of the whole
+    circuit is.  The decisions of an edge are read 0.875 periods after it, when q has settled, and
+    the enables then move to the next pattern, because a disabled slice holds q low.
+    """
+
+    def __init__(self, session, vdd, fclk, end_cycles):
+        self.session = session
+        self.vdd = vdd
+        self.period = 1.0 / fclk
+        self.end = (end_cycles + 1) * self.period
+        self.cycle = -1
+        self.enabled = np.zeros(SLICES, dtype=bool)
+        self.phase = None
+        self.cycles = Counter()
+        self.cpu = Counter()
+        self.extended = Counter()
+        self.unsettled = self.low_misses = 0
+        self.started = False
+
+    def edge(self, cycle):
+        return (0.25 + cycle) * self.period
+
+    def set_offsets(self, offsets):
+        for index, offset in offsets.items():
+            self.session.command(f"alter @v.xcore.voffsetp{index}[dc] = {offset / 2:.9f}")
+            self.session.command(f"alter @v.xcore.voffsetn{index}[dc] = {offset / 2:.9f}")
+
+    def set_enables(self, enabled):
+        enabled = np.asarray(enabled, dtype=bool)
+        for index in np.nonzero(enabled != self.enabled)[0]:
+            self.session.command(f"alter venable{index} dc = {self.vdd if enabled[index] else 0.0:.4f}")
+        self.enabled = enabled.copy()
+
+    def run_to(self, stop):
+        start = time.process_time()
+        self.session.run_until(stop, first=not self.started, step=200e-12, end=self.end)
+        self.started = True
+        self.cpu[self.phase] += time.process_time() - start
+
+    def fire(self, enabled, following):
+        """Run one edge with `enabled` firing, set `following` for the edge after, and return the decisions."""
+        if self.phase not in PHASES:
+            raise ValueError(f"unknown phase {self.phase}")
+        self.set_enables(enabled)
+        self.cycle += 1
+        self.cycles[self.phase] += 1
+        self.run_to(self.edge(self.cycle) + READ_PHASE * self.period)
+        self.set_offsets(following)
+        self.run_to(self.edge(self.cycle) + SHORT_READ * self.period)
+        print(f"cycle {self.cycle} {self.phase}", file=sys.stderr, flush=True)
+        q = np.array([self.session.last(f"q{index}") for index in range(SLICES)])
+        self.unsettled += int(np.count_nonzero(self.enabled & (q > 0.1 * self.vdd) & (q < 0.9 * self.vdd)))
+        return (q > self.vdd / 2).astype(int)
+
+
+def copy_groups():
+    return [[slice_index(tap, copy) for tap in range(1, TAPS + 1)] for copy in range(COPIES)]
+
+
+def pattern(group):
+    enabled = np.zeros(SLICES, dtype=bool)
+    enabled[list(group)] = True
+    if np.count_nonzero(enabled) != len(group):
+        raise ValueError("a slice twice in a group")
+    return enabled
+
+
+def coarse_search(short, centres):
+    """Brackets of every slice's trip point, in offset, with the four copy patterns firing in turn.
+
+    Each copy pattern is one slice a tap, as in a conversion.  A slice's last decision was its own
+    previous probe, so the brackets carry that history; the fine search removes it.
+    """
+    groups = copy_groups()
+    jobs = [Bisection(centre - COARSE_HALF, centre + COARSE_HALF, COARSE_STEPS) for centre in centres]
+    firings = [group for _ in range(COARSE_STEPS) for group in groups]
+    short.phase = "coarse"
+    for number, group in enumerate(firings):
+        following = firings[number + 1] if number + 1 < len(firings) else []
+        decisions = short.fire(pattern(group), {index: jobs[index].probe for index in following})
+        for index in group:
+            jobs[index].update(int(decisions[index]))
+    low = np.array([-np.inf if job.outside < 0 else job.low for job in jobs])
+    high = np.array([np.inf if job.outside > 0 else job.high for job in jobs])
+    return low, high
+
+
+def candidates(low, high, margin):
+    """Copies at each tap that may hold the trip point nearest the threshold: those whose bracket
+    comes within `margin` of the nearest that the best-placed copy can be.  low and high are
+    TAPS x COPIES input-referred brackets.  Returns a list of copies a tap, nearest first."""
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.shape != (TAPS, COPIES) or high.shape != (TAPS, COPIES):
+        raise ValueError(f"brackets must be {TAPS} x {COPIES}")
+    if np.any(np.isnan(low) | np.isnan(high) | (low >= high)):
+        raise ValueError("a bracket is empty or missing")
+    chosen = []
+    for tap, ideal in enumerate(selection.thresholds(), start=1):
+        row_low, row_high = low[tap - 1], high[tap - 1]
+        near = np.maximum(0, np.maximum(row_low - ideal, ideal - row_high))
+        far = np.maximum(np.abs(row_low - ideal), np.abs(row_high - ideal))
+        if not np.isfinite(far.min()):
+            raise ValueError(f"tap {tap}: no copy bracketed within the coarse search")
+        copies = [copy for copy in np.argsort(near, kind="stable") if near[copy] <= far.min() + margin]
+        chosen.append([int(copy) for copy in copies])
+    return chosen
+
+
+def fine_groups(chosen):
+    """Firing patterns of at most one candidate a tap."""
+    if len(chosen) != TAPS or any(not copies for copies in chosen):
+        raise ValueError("every tap needs a candidate")
+    depth = max(len(copies) for copies in chosen)
+    return [[slice_index(tap, copies[rank]) for tap, copies in enumerate(chosen, start=1) if len(copies) > rank]
+            for rank in range(depth)]
+
+
+def fine_search(short, groups, low, high):
+    """Trip points, in offset, of the candidates to the bisection's resolution.
+
+    Every probe of a group follows a cycle of the same group a least significant bit below its
+    bracket, so that each slice has just decided low, as on a rising ramp and in the corner's
+    search.  The groups take turns, and one whose jobs are done drops out.
+    """
+    jobs = {index: Job(index, low[index] - FINE_MARGIN, high[index] + FINE_MARGIN, FINE_STEPS, FINE_EXTENSIONS)
+            for group in groups for index in group}
+    if len(jobs) != sum(len(group) for group in groups):
+        raise ValueError("a slice in two groups")
+    short.phase = "fine"
+
+    def unfinished(group):
+        return any(not jobs[index].done for index in group)
+
+    def low_offsets(group):
+        return {index: jobs[index].bisection.low - LOW_STEP for index in group}
+
+    def after(number):
+        order = list(range(number + 1, len(groups))) + list(range(number + 1))
+        return next((other for other in order if unfinished(groups[other])), None)
+
+    number, probing = 0, False
+    short.set_offsets(low_offsets(groups[0]))
+    while True:
+        group = groups[number]
+        if probing:
+            following_number = after(number)
+            following = low_offsets(groups[following_number]) if following_number is not None else {}
+        else:
+            following = {index: jobs[index].probe for index in group}
+        decisions = short.fire(pattern(group), following)
+        if probing:
+            for index in group:
+                if not jobs[index].done:
+                    jobs[index].update(int(decisions[index]))
+            if not any(unfinished(other) for other in groups):
+                break
+            next_number = after(number)
+            if next_number != following_number:
+                short.set_offsets(low_offsets(groups[next_number]))
+            number, probing = next_number, False
+        else:
+            short.low_misses += int(sum(decisions[index] for index in group))
+            probing = True
+    short.extended[short.phase] += sum(job.extended for job in jobs.values())
+    return {index: job.result() for index, job in jobs.items()}
+
+
+def short_search(short, transfer):
+    """Calibration trip points of the candidates, input-referred, as TAPS x COPIES with nan for the
+    copies not refined, and the coarse brackets."""
+    centres = np.array([transfer.gain * (index // COPIES + 1 - 8) * LSB for index in range(SLICES)])
+    short.phase = "settling"
+    short.set_enables(pattern(copy_groups()[0]))
+    short.set_offsets({index: centres[index] - COARSE_HALF for index in range(SLICES)})
+    for _ in range(SHORT_WARMUP):
+        short.fire(pattern(copy_groups()[0]), {index: centres[index] for index in copy_groups()[0]})
+    low, high = coarse_search(short, centres)
+    coarse_low = transfer.refer(low).reshape(TAPS, COPIES)
+    coarse_high = transfer.refer(high).reshape(TAPS, COPIES)
+    groups = fine_groups(candidates(coarse_low, coarse_high, FINE_MARGIN))
+    found = fine_search(short, groups, low, high)
+    trips = np.full(SLICES, np.nan)
+    for index, offset in found.items():
+        trips[index] = transfer.refer(offset)
+    return coarse_low, coarse_high, trips.reshape(TAPS, COPIES), len(groups)
 
 
 def conditions(session):
@@ -423,65 +639,6 @@ def check_followed(search, corner):
     for key in ("vth_v", "segment_ohm"):
         if abs(corner[key] / search[key] - 1) < 1e-4:
             raise ValueError(f"{key} did not follow the temperature")
-
-
-def search(flash, reload=None):
-    """Staircase with every slice firing, then bisection with one copy a tap, ranked and centred on
-    staircase values corrected for the shift between 60 and 15 slices firing.  The shift is fitted
-    on the end taps first and then on every bisected copy.  reload() gives the bisection a fresh
-    load of the circuit at the fine tolerance.  Returns the staircase brackets, the coarse, refined
-    and fitted values, the second copies bisected and the flash of the bisection."""
-    levels = staircase_levels()
-    flash.phase = "staircase"
-    flash.set_enables(np.ones(SLICES, dtype=bool))
-    for _ in range(WARMUP):
-        flash.convert(levels[0])
-    first = flash.cycle + 1
-    for level in levels:
-        flash.convert(level)
-    # one more step at the top, so that the last step's decisions settle before anything moves
-    flash.convert(levels[-1])
-    decisions = np.array([flash.decision(first + step) for step in range(levels.size)])
-    low, high = selection.staircase_brackets(levels, decisions)
-    coarse = coarse_trips(low, high)
-    if reload is not None:
-        flash = reload()
-
-    fit = (0.0, PRIOR_SLOPE, np.nan)
-    enabled = np.array([selection.nearest(selection.corrected(coarse, *fit[:2])[tap - 1], tap) for tap in range(1, TAPS + 1)])
-    flash.phase = "settling"
-    flash.set_enables(one_a_tap(enabled))
-    for _ in range(SETTLE):
-        flash.convert(0.0)
-
-    flash.phase = "calibration"
-    refined = np.full((TAPS, COPIES), np.nan)
-
-    def measure(pairs):
-        for tap, copy in pairs:
-            enabled[tap - 1] = copy
-        flash.set_enables(one_a_tap(enabled))
-        predicted = selection.corrected(coarse, *fit[:2])
-        jobs = [Job(slice_index(tap, copy), predicted[tap - 1, copy] - HALF_BRACKET, predicted[tap - 1, copy] + HALF_BRACKET,
-                    BISECT_STEPS, SEARCH_EXTENSIONS) for tap, copy in pairs]
-        for (tap, copy), trip in zip(pairs, bisect_together(flash, jobs)):
-            refined[tap - 1, copy] = trip
-        for tap, _ in pairs:
-            enabled[tap - 1] = selection.nearest(refined[tap - 1], tap)
-        taps, copies = np.nonzero(~np.isnan(refined))
-        return selection.fit_shift(taps + 1, refined[taps, copies] - coarse[taps, copies], PRIOR_SLOPE)
-
-    def leaders(taps):
-        predicted = selection.corrected(coarse, *fit[:2])
-        return [(tap, selection.nearest(predicted[tap - 1], tap)) for tap in taps]
-
-    fit = measure(leaders(END_TAPS))
-    fit = measure(leaders([tap for tap in range(1, TAPS + 1) if tap not in END_TAPS]))
-    margin = STAIR_STEP / 2 + 2 * max(fit[2], SPREAD_FLOOR)
-    seconds = second_copies(selection.corrected(coarse, *fit[:2]), refined, margin, MOST_CANDIDATES - TAPS)
-    if seconds:
-        fit = measure(seconds)
-    return low, high, coarse, refined, fit, seconds, flash
 
 
 def choose(refined):
@@ -510,15 +667,14 @@ def ramp(flash, latency):
     return levels, decisions, codes
 
 
-def write_search(path, low, high, predicted, refined, selected):
+def write_search(path, low, high, trips, selected):
     with open(path, "w") as table:
-        table.write("tap,copy,coarse_low_mv,coarse_high_mv,predicted_mv,refined_mv,selected\n")
+        table.write("tap,copy,slice,coarse_low_mv,coarse_high_mv,calibration_mv,selected\n")
         for tap in range(TAPS):
             for copy in range(COPIES):
-                index = slice_index(tap + 1, copy)
-                values = [low[index], high[index], predicted[tap, copy], refined[tap, copy]]
+                values = [low[tap, copy], high[tap, copy], trips[tap, copy]]
                 text = ",".join("" if not np.isfinite(value) else f"{1e3 * value:.3f}" for value in values)
-                table.write(f"{tap + 1},{copy},{text},{int(selected[tap] == copy)}\n")
+                table.write(f"{tap + 1},{copy},{slice_index(tap + 1, copy)},{text},{int(selected[tap] == copy)}\n")
 
 
 def main():
@@ -529,53 +685,46 @@ def main():
     fclk, vincm = float(env["SIGNOFF_FCLK"]), float(env["SIGNOFF_VINCM"])
     latency = decoder_latency()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    staircase_deck = write_deck(folder, header, netlist, "staircase", COARSE_RELTOL, decoder=False)
-    calibration_deck = write_deck(folder, header, netlist, "calibration", FINE_RELTOL, decoder=False)
-    convert_deck = write_deck(folder, header, netlist, "convert", FINE_RELTOL, decoder=True)
-    bisection_cycles = (TAPS + 1) * BISECT_STEPS * (SEARCH_EXTENSIONS + 1) + 1
-    staircase_cycles = WARMUP + STAIR_STEPS + 2
-    calibration_cycles = SETTLE + 3 * bisection_cycles
+    short_deck = write_short_deck(folder, header, netlist, RELTOL)
+    convert_deck = write_deck(folder, header, netlist, "convert", RELTOL, decoder=True)
+    short_cycles = SHORT_WARMUP + COARSE_STEPS * COPIES + COPIES * 2 * FINE_STEPS * (FINE_EXTENSIONS + 1) + 2
     convert_cycles = CORNER_WARMUP + (TAPS + 1) * DRIFT_STEPS * (DRIFT_EXTENSIONS + 1) + 1 + RAMP_SAMPLES + latency + 4
     saved = [f"q{index}" for index in range(SLICES)] + ["vdd"]
     session = spice.Session(folder / "ngspice.log")
-    flashes = []
-    draws = []
+    loads = []
     probes = draw_probes(Path(netlist).read_text())
 
     # every load of the netlist must give its devices the same mismatch draws
-    def load(deck, cycles, supply, temperature, decoder):
-        if flashes:
+    def load(deck, supply, temperature, decoder):
+        if loads:
             session.remove()
         session.source(deck, cosim=decoder)
-        found = [session.device(*probe) for probe in probes]
-        if draws and found != draws:
-            raise ValueError(f"{deck.name} drew other mismatch than {staircase_deck.name}")
-        draws[:] = found
+        loads.append((deck.name, [session.device(*probe) for probe in probes]))
+        if loads[-1][1] != loads[0][1]:
+            raise ValueError(f"{deck.name} drew other mismatch than {loads[0][0]}")
         if temperature != temp:
             session.command(f"option temp={temperature:g}")
         if supply != vdd:
             session.command(f"alter vsupply dc = {supply:g}")
             session.command(f"alter @vclock[pulse] = [ 0 {supply:g} {0.25 / fclk:.6e} 3e-11 3e-11 {0.5 / fclk - 30e-12:.6e} {1 / fclk:.6e} ]")
-        session.command("save " + " ".join(saved + ([f"code{bit}" for bit in range(6)] if decoder else [])))
-        flashes.append(Flash(session, supply, fclk, vincm, cycles, decoder))
-        return flashes[-1]
 
-    def calibration_load():
-        check_conditions(conditions(session), SEARCH_TEMP, SEARCH_VDD)
-        return load(calibration_deck, calibration_cycles, SEARCH_VDD, SEARCH_TEMP, decoder=False)
-
-    # search at power-up conditions on the corner's process
-    searching = load(staircase_deck, staircase_cycles, SEARCH_VDD, SEARCH_TEMP, decoder=False)
-    low, high, coarse, refined, fit, seconds, searching = search(searching, calibration_load)
-    selected = choose(refined)
-    calibration = refined[np.arange(TAPS), selected]
-    write_search(folder / "trips.csv", low, high, selection.corrected(coarse, *fit[:2]), refined, selected)
+    # every copy on the short deck at power-up conditions on the corner's process
+    load(short_deck, SEARCH_VDD, SEARCH_TEMP, decoder=False)
+    transfer = measure_transfer(session, vincm)
+    session.command("save " + " ".join(saved))
+    short = Short(session, SEARCH_VDD, fclk, short_cycles)
+    coarse_low, coarse_high, trips, groups = short_search(short, transfer)
+    selected = choose(trips)
+    calibration = trips[np.arange(TAPS), selected]
+    write_search(folder / "trips.csv", coarse_low, coarse_high, trips, selected)
     search_conditions = conditions(session)
     check_conditions(search_conditions, SEARCH_TEMP, SEARCH_VDD)
 
-    # conversion at the corner's supply and temperature, which the netlist carries; ivlng cannot
-    # start the decoder again in a second transient, so the decoder is loaded here alone
-    converting = load(convert_deck, convert_cycles, vdd, temp, decoder=True)
+    # the whole circuit at the corner's supply and temperature, which the netlist carries; ivlng
+    # cannot start the decoder again in a second transient, so the decoder is loaded here alone
+    load(convert_deck, vdd, temp, decoder=True)
+    session.command("save " + " ".join(saved + [f"code{bit}" for bit in range(6)]))
+    converting = Flash(session, vdd, fclk, vincm, convert_cycles, decoder=True)
     converting.set_enables(one_a_tap(selected))
     converting.phase = "warmup"
     for _ in range(CORNER_WARMUP):
@@ -587,6 +736,7 @@ def main():
     levels, decisions, codes = ramp(converting, latency)
     usage = resource.getrusage(resource.RUSAGE_SELF)
     session.close()
+    benches = (short, converting)
 
     ideal = selection.thresholds()
     drift_tap, drift = selection.worst(corner - calibration)
@@ -619,25 +769,33 @@ def main():
     print(f"selected_error_tap = {error_tap}")
     print(f"corner_error_max_mv = {1e3 * abs(corner_error):.4g}")
     print(f"corner_error_tap = {corner_error_tap}")
-    print(f"shift_offset_mv = {1e3 * fit[0]:.4g}")
-    print(f"shift_slope_pct = {100 * fit[1]:.4g}")
-    print(f"shift_spread_mv = {1e3 * fit[2]:.4g}")
-    print(f"candidates = {TAPS + len(seconds)}")
+    print(f"transfer_gain = {transfer.gain:.5g}")
+    print(f"transfer_offset_mv = {1e3 * transfer.zero:.4g}")
+    print(f"candidates = {int(np.count_nonzero(np.isfinite(trips)))}")
+    print(f"fine_groups = {groups}")
+    print(f"low_misses = {short.low_misses}")
+    # a few draws of each load, so that a reader sees the check that load() makes
+    for name, found in loads:
+        for number, value in enumerate(found[:3], start=1):
+            print(f"draw{number}_{name.removesuffix('.sp')}_mv = {1e3 * value:.6g}")
+    print(f"draws_compared = {len(probes)}")
     for name, found in (("search", search_conditions), ("corner", corner_conditions)):
         print(f"{name}_temp_c = {found['temp_c']:.4g}")
         print(f"{name}_vdd_v = {found['vdd_v']:.4g}")
         print(f"{name}_diode_vth_v = {found['vth_v']:.5g}")
         print(f"{name}_segment_ohm = {found['segment_ohm']:.5g}")
     for phase in PHASES:
-        print(f"cycles_{phase} = {sum(flash.cycles[phase] for flash in flashes)}")
+        print(f"cycles_{phase} = {sum(bench.cycles[phase] for bench in benches)}")
     for phase in PHASES:
-        print(f"cpu_{phase}_s = {sum(flash.cpu[phase] for flash in flashes):.1f}")
-    for phase in ("calibration", "corner"):
-        print(f"extensions_{phase} = {sum(flash.extended[phase] for flash in flashes)}")
-    print(f"cycles = {sum(flash.cycle + 1 for flash in flashes)}")
-    print(f"cycles_planned = {sum(plan(latency).values())}")
-    print(f"unsettled_reads = {sum(flash.unsettled for flash in flashes)}")
-    print(f"late_decisions = {sum(flash.late for flash in flashes)}")
+        print(f"cpu_{phase}_s = {sum(bench.cpu[phase] for bench in benches):.1f}")
+    for phase in ("fine", "corner"):
+        print(f"extensions_{phase} = {sum(bench.extended[phase] for bench in benches)}")
+    print(f"cycles_short = {short.cycle + 1}")
+    print(f"cycles_whole = {converting.cycle + 1}")
+    print(f"cycles = {short.cycle + 1 + converting.cycle + 1}")
+    print(f"cycles_planned = {sum(plan(latency, groups).values())}")
+    print(f"unsettled_reads = {short.unsettled + converting.unsettled}")
+    print(f"late_decisions = {converting.late}")
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
 

@@ -6,7 +6,17 @@ import pytest
 from gieflashselect import COPIES, LSB, SLICES, TAPS, ramp, selection, slice_index, threshold
 
 
-def run(trip, low, high, steps=ramp.BISECT_STEPS):
+STEPS = 5
+
+
+def refine(decide, low, high, steps=STEPS, extensions=2):
+    job = ramp.Job(None, low, high, steps, extensions)
+    while not job.done:
+        job.update(decide(job.probe))
+    return job.result()
+
+
+def run(trip, low, high, steps=STEPS):
     search = ramp.Bisection(low, high, steps)
     while not search.done:
         search.update(int(search.probe > trip))
@@ -14,12 +24,12 @@ def run(trip, low, high, steps=ramp.BISECT_STEPS):
 
 
 def run_extended(trip, low, high):
-    return ramp.refine(lambda level: int(level > trip), low, high)
+    return refine(lambda level: int(level > trip), low, high)
 
 
 @pytest.mark.parametrize("trip", [-3.3e-3, 0.0, 4.7e-3, 10.9e-3])
 def test_bisection_finds_trip(trip):
-    assert run(trip, -12e-3, 12e-3) == pytest.approx(trip, abs=24e-3 / 2 ** ramp.BISECT_STEPS)
+    assert run(trip, -12e-3, 12e-3) == pytest.approx(trip, abs=24e-3 / 2 ** STEPS)
 
 
 def test_bisection_sign_of_decision():
@@ -39,12 +49,12 @@ def test_bisection_rejects_trip_outside():
 
 @pytest.mark.parametrize("trip", [-30e-3, -14.1e-3, 13.3e-3, 29e-3])
 def test_bisection_extends_past_either_edge(trip):
-    assert run_extended(trip, -12e-3, 12e-3) == pytest.approx(trip, abs=24e-3 / 2 ** ramp.BISECT_STEPS)
+    assert run_extended(trip, -12e-3, 12e-3) == pytest.approx(trip, abs=24e-3 / 2 ** STEPS)
 
 
 @pytest.mark.parametrize("edge", [-1, 1])
 def test_bisection_extends_from_the_outermost_step(edge):
-    step = 24e-3 / 2 ** ramp.BISECT_STEPS
+    step = 24e-3 / 2 ** STEPS
     for trip in (edge * (12e-3 - 0.3 * step), edge * (12e-3 - 0.7 * step), edge * 12e-3, edge * (12e-3 + 0.2 * step)):
         assert run_extended(trip, -12e-3, 12e-3) == pytest.approx(trip, abs=step)
 
@@ -72,13 +82,6 @@ def test_bisection_rejects_misuse():
         ramp.Bisection(1.0, 1.0, 3)
 
 
-def test_staircase_covers_thresholds_and_offsets():
-    levels = ramp.staircase_levels()
-    assert levels[0] < threshold(1) - 40e-3
-    assert levels[-1] > threshold(15) + 35e-3
-    assert np.allclose(np.diff(levels), ramp.STAIR_STEP)
-
-
 def test_ramp_reaches_every_code():
     levels = ramp.ramp_levels()
     assert levels.size == 100
@@ -100,7 +103,7 @@ def test_choose_ignores_copies_not_bisected():
 @pytest.mark.parametrize("drift", [-13e-3, -3.1e-3, 2.2e-3, 9.6e-3, 37e-3])
 def test_corner_bisection_measures_drift_past_the_budget(drift):
     calibration = 0.1
-    found = ramp.refine(lambda level: int(level > calibration + drift), calibration - ramp.DRIFT_BUDGET,
+    found = refine(lambda level: int(level > calibration + drift), calibration - ramp.DRIFT_BUDGET,
                         calibration + ramp.DRIFT_BUDGET, ramp.DRIFT_STEPS, ramp.DRIFT_EXTENSIONS)
     assert found - calibration == pytest.approx(drift, abs=2 * ramp.DRIFT_BUDGET / 2 ** ramp.DRIFT_STEPS)
 
@@ -111,56 +114,8 @@ def test_corner_bisection_resolution_and_reach():
     reach = ramp.DRIFT_BUDGET + ramp.DRIFT_EXTENSIONS * (2 * ramp.DRIFT_BUDGET - overlap)
     assert reach > 0.04
     with pytest.raises(ValueError):
-        ramp.refine(lambda level: int(level > reach + 1e-3), -ramp.DRIFT_BUDGET, ramp.DRIFT_BUDGET,
+        refine(lambda level: int(level > reach + 1e-3), -ramp.DRIFT_BUDGET, ramp.DRIFT_BUDGET,
                     ramp.DRIFT_STEPS, ramp.DRIFT_EXTENSIONS)
-
-
-def test_coarse_trips_centre_and_out_of_range():
-    low = np.arange(SLICES) * 1e-3
-    high = low + 8e-3
-    low[5], high[9] = -np.inf, np.inf
-    coarse = ramp.coarse_trips(low, high)
-    assert coarse.shape == (TAPS, COPIES)
-    assert coarse[0, 0] == pytest.approx(4e-3)
-    assert coarse[14, 3] == pytest.approx(63e-3)
-    assert np.isnan(coarse[1, 1]) and np.isnan(coarse[2, 1])
-    assert np.count_nonzero(np.isnan(coarse)) == 2
-    with pytest.raises(ValueError):
-        ramp.coarse_trips(low[:-1], high[:-1])
-
-
-def centred(offsets):
-    return np.array([[threshold(tap) + offset for offset in offsets] for tap in range(1, TAPS + 1)])
-
-
-def test_second_copies_within_margin_closest_first():
-    refined = np.full((TAPS, COPIES), np.nan)
-    refined[:, 0] = selection.thresholds() + 2e-3
-    predicted = centred([2e-3, 30e-3, -40e-3, 50e-3])
-    predicted[3, 2] = threshold(4) - 7e-3
-    predicted[9, 1] = threshold(10) + 4e-3
-    predicted[9, 3] = threshold(10) - 3e-3
-    chosen = ramp.second_copies(predicted, refined, 6e-3, 2)
-    assert chosen == [(10, 3), (4, 2)]
-    assert ramp.second_copies(predicted, refined, 6e-3, 1) == [(10, 3)]
-    assert ramp.second_copies(predicted, refined, 4e-3, 2) == [(10, 3)]
-
-
-def test_second_copies_skip_bisected_and_out_of_range():
-    refined = np.full((TAPS, COPIES), np.nan)
-    refined[:, 1] = selection.thresholds() - 3e-3
-    predicted = centred([np.nan, -3e-3, 1e-3, 40e-3])
-    refined[6, 2] = threshold(7) + 1e-3
-    chosen = ramp.second_copies(predicted, refined, 5e-3, TAPS)
-    assert len(chosen) == TAPS - 1
-    assert all(copy == 2 for _, copy in chosen) and 7 not in [tap for tap, _ in chosen]
-
-
-def test_second_copies_need_a_bisected_copy_at_every_tap():
-    refined = np.full((TAPS, COPIES), np.nan)
-    refined[:14, 0] = selection.thresholds()[:14]
-    with pytest.raises(ValueError):
-        ramp.second_copies(centred([0, 1e-3, 2e-3, 3e-3]), refined, 5e-3, 2)
 
 
 def test_one_a_tap_pattern():
@@ -227,88 +182,6 @@ class Die:
         return self.decisions[cycle]
 
 
-def die(slope, offset=0.5e-3, seed=3):
-    random = np.random.default_rng(seed)
-    firing_all = selection.thresholds()[:, None] + random.normal(0, 14e-3, (TAPS, COPIES))
-    firing_all[14] = threshold(15) + np.array([-10.2e-3, 6.1e-3, 30e-3, -33e-3])
-    residual = random.uniform(-1e-3, 1e-3, (TAPS, COPIES))
-    return firing_all, firing_all + offset + slope * selection.thresholds()[:, None] + residual
-
-
-def test_search_ranks_on_corrected_values():
-    firing_all, firing_one = die(0.05)
-    low, high, coarse, refined, fit, seconds, _ = ramp.search(Die(firing_all, firing_one))
-    selected = ramp.choose(refined)
-    trips = refined[np.arange(TAPS), selected]
-    assert np.abs(trips - firing_one[np.arange(TAPS), selected]).max() <= 0.5e-3
-
-    # a copy missed in the ranking is at most one staircase step nearer than the one chosen
-    best = np.abs(firing_one - selection.thresholds()[:, None]).min(axis=1)
-    assert (np.abs(trips - selection.thresholds()) <= best + ramp.STAIR_STEP).all()
-
-    # at tap 15 the copy nearest on the 60-firing values is 16 mV off with 15 firing
-    assert selection.nearest(coarse[14], 15) == 1
-    assert selected[14] == 0
-    assert fit[1] == pytest.approx(0.05, abs=0.01)
-    assert fit[0] == pytest.approx(0.5e-3, abs=1.5e-3)
-
-
-@pytest.mark.parametrize("slope", [-0.02, 0.0, 0.08])
-def test_search_fits_the_die_not_the_prior(slope):
-    firing_all, firing_one = die(slope, offset=-2e-3, seed=5)
-    low, high, coarse, refined, fit, seconds, _ = ramp.search(Die(firing_all, firing_one))
-    assert fit[1] == pytest.approx(slope, abs=0.01)
-    selected = ramp.choose(refined)
-    assert np.abs(refined[np.arange(TAPS), selected] - firing_one[np.arange(TAPS), selected]).max() <= 0.5e-3
-
-
-def test_search_cycles_by_phase():
-    firing_all, firing_one = die(0.03, seed=7)
-    flash = Die(firing_all, firing_one)
-    low, high, coarse, refined, fit, seconds, _ = ramp.search(flash)
-    assert flash.cycles["staircase"] == ramp.WARMUP + ramp.STAIR_STEPS + 1
-    assert flash.cycles["settling"] == ramp.SETTLE
-    bisected = np.count_nonzero(~np.isnan(refined))
-    assert bisected == TAPS + len(seconds) <= ramp.MOST_CANDIDATES
-    stages = [len(ramp.END_TAPS), TAPS - len(ramp.END_TAPS)] + ([len(seconds)] if seconds else [])
-    assert flash.cycles["calibration"] >= sum((jobs + 1) * ramp.BISECT_STEPS + 1 for jobs in stages)
-
-
-def test_search_measures_trips_after_a_low_decision():
-    firing_all, firing_one = die(0.03, seed=7)
-    low, high, coarse, refined, fit, seconds, _ = ramp.search(Die(firing_all, firing_one, toggle=5e-3))
-    done = ~np.isnan(refined)
-    assert np.abs(refined[done] - firing_one[done]).max() <= 0.5e-3
-
-
-def test_search_fails_on_a_tap_out_of_range():
-    firing_all, firing_one = die(0.03)
-    firing_all[14] = firing_one[14] = 0.3
-    with pytest.raises(ValueError):
-        ramp.search(Die(firing_all, firing_one))
-
-
-def test_plan_is_about_350_cycles():
-    planned = ramp.plan(5)
-    assert tuple(planned) == ramp.PHASES
-    assert 330 <= sum(planned.values()) <= 360
-    assert planned["calibration"] == 3 * 5 + 1 + 14 * 5 + 1 + 3 * 5 + 1
-    assert planned["corner"] == 16 * 4 + 1
-    assert ramp.plan(7)["latency"] - ramp.plan(5)["latency"] == 2
-
-
-def test_plan_counts_the_cycles_of_a_search():
-    firing_all, firing_one = die(0.03, seed=7)
-    flash = Die(firing_all, firing_one)
-    low, high, coarse, refined, fit, seconds, _ = ramp.search(flash)
-    planned = ramp.plan(flash.latency)
-    assert flash.cycles["staircase"] == planned["staircase"]
-    assert flash.cycles["settling"] == planned["settling"]
-    if not flash.extended["calibration"] and len(seconds) == ramp.MOST_CANDIDATES - TAPS:
-        assert flash.cycles["calibration"] == planned["calibration"]
-    assert flash.cycles["calibration"] >= planned["calibration"] - (ramp.MOST_CANDIDATES - TAPS + 1) * ramp.BISECT_STEPS - 1
-
-
 def test_rounds_count_the_extensions():
     trips = np.linspace(-0.2, 0.2, SLICES).reshape(TAPS, COPIES)
     flash = Die(trips, trips)
@@ -364,16 +237,7 @@ def test_sequential_bisection_misreads_a_toggling_slice():
         last[0] = int(level > 2e-3 + 6e-3 * last[0])
         return last[0]
 
-    assert abs(ramp.refine(decide, -4e-3, 12e-3) - 2e-3) > 0.5e-3
-
-
-def test_search_bisects_on_the_reloaded_circuit():
-    firing_all, firing_one = die(0.03, seed=7)
-    staircase, calibration = Die(firing_all, firing_one), Die(firing_all, firing_one)
-    found = ramp.search(staircase, lambda: calibration)
-    assert found[-1] is calibration
-    assert set(staircase.cycles) == {"staircase"}
-    assert set(calibration.cycles) == {"settling", "calibration"}
+    assert abs(refine(decide, -4e-3, 12e-3) - 2e-3) > 0.5e-3
 
 
 @pytest.mark.parametrize("latency", [3, 5])
@@ -486,3 +350,228 @@ def test_draw_probes_name_three_slices():
 def test_nmos_paths_reject_a_netlist_without_the_devices(text):
     with pytest.raises(ValueError):
         ramp.nmos_paths(text)
+
+
+# short deck
+
+def test_short_core_rewires_every_slice_and_keeps_the_order():
+    text = ramp.CORE.read_text()
+    short = ramp.short_core(text)
+    original = [line for line in text.splitlines() if line.startswith("x")]
+    rewired = [line for line in short.splitlines() if line.startswith("x")]
+    assert [line.split()[0] for line in rewired] == [line.split()[0] for line in original]
+    for index in (0, 31, 59):
+        line = next(line for line in rewired if line.startswith(f"xslice{index} "))
+        assert line.split()[1:3] == [f"inp{index}", f"inn{index}"]
+    assert [line for line in rewired if "voutp" in line.split()] == [line for line in original if "voutp" in line.split() and not line.startswith("xslice")]
+    sources = [line.split() for line in short.splitlines() if line.startswith("voffset")]
+    assert len(sources) == 2 * SLICES
+    assert sources[0] == ["voffsetp0", "inp0", "voutp", "dc", "0"]
+    assert sources[1] == ["voffsetn0", "voutn", "inn0", "dc", "0"]
+    ends = short.splitlines().index(".ends flash_core")
+    assert all(short.splitlines().index(" ".join(source)) < ends for source in sources[:2])
+
+
+@pytest.mark.parametrize("edit", ["drop", "swap", "end"])
+def test_short_core_rejects_a_changed_flash_core(edit):
+    text = ramp.CORE.read_text()
+    if edit == "drop":
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("xslice17 "))
+    elif edit == "swap":
+        text = text.replace("xslice3 voutp voutn", "xslice3 voutn voutp")
+    else:
+        text = text.replace(".ends flash_core", ".ends")
+    with pytest.raises(ValueError):
+        ramp.short_core(text)
+
+
+def linear_transfer(gain=0.978, zero=1.5e-3):
+    levels = ramp.TRANSFER_LEVELS
+    return ramp.Transfer(levels, gain * levels + zero + 0.004 * levels ** 2)
+
+
+def test_transfer_refers_an_offset_to_the_input():
+    transfer = linear_transfer()
+    assert transfer.zero == pytest.approx(1.5e-3)
+    assert transfer.gain == pytest.approx(0.978, rel=1e-3)
+    # an offset of the line difference beyond its zero-input value maps back through the gain
+    for level in (-0.21, -0.05, 0.0, 0.08, 0.2):
+        offset = 0.978 * level + 0.004 * level ** 2
+        assert transfer.refer(offset) == pytest.approx(level, abs=20e-6)
+    assert transfer.refer(np.array([-np.inf, np.inf])).tolist() == [-np.inf, np.inf]
+    with pytest.raises(ValueError):
+        transfer.refer(0.5)
+
+
+def test_transfer_rejects_garbled_points():
+    levels = ramp.TRANSFER_LEVELS
+    with pytest.raises(ValueError):
+        ramp.Transfer(levels, -levels)
+    with pytest.raises(ValueError):
+        ramp.Transfer(levels[:-1], levels)
+    with pytest.raises(ValueError):
+        ramp.Transfer(levels + 0.01, levels)
+    with pytest.raises(ValueError):
+        ramp.Transfer(levels[:2], levels[:2])
+
+
+def brackets(centres, width=4e-3):
+    centres = np.asarray(centres, dtype=float)
+    return centres - width / 2, centres + width / 2
+
+
+def test_candidates_keep_copies_that_may_be_nearest_in_both_orders():
+    ideal = selection.thresholds()[:, None]
+    centres = ideal + np.array([10e-3, -3e-3, 30e-3, 8e-3])
+    low, high = brackets(centres)
+    chosen = ramp.candidates(low, high, 2e-3)
+    # copy 1 lies 1 to 5 mV off, copy 3 6 to 10 mV, copy 0 8 to 12 mV
+    assert chosen[0] == [1, 3]
+    swapped = ramp.candidates(low[:, ::-1], high[:, ::-1], 2e-3)
+    assert swapped[0] == [2, 0]
+    assert ramp.candidates(low, high, 0.0)[0] == [1]
+
+
+def test_candidates_take_an_open_bracket_as_far():
+    ideal = selection.thresholds()[:, None]
+    low, high = brackets(ideal + np.array([2e-3, 40e-3, -40e-3, 9e-3]))
+    low[:, 2] = -np.inf
+    high[:, 1] = np.inf
+    chosen = ramp.candidates(low, high, 2e-3)
+    assert all(copies == [0] for copies in chosen)
+    low[4], high[4] = -np.inf, np.inf
+    with pytest.raises(ValueError):
+        ramp.candidates(low, high, 2e-3)
+    with pytest.raises(ValueError):
+        ramp.candidates(low[:14], high[:14], 2e-3)
+    with pytest.raises(ValueError):
+        ramp.candidates(high, low, 2e-3)
+
+
+def test_fine_groups_one_slice_a_tap():
+    chosen = [[0]] * TAPS
+    chosen[3] = [2, 1, 0]
+    chosen[9] = [3, 1]
+    groups = ramp.fine_groups(chosen)
+    assert len(groups) == 3
+    assert len(groups[0]) == TAPS and groups[1] == [slice_index(4, 1), slice_index(10, 1)] and groups[2] == [slice_index(4, 0)]
+    with pytest.raises(ValueError):
+        ramp.fine_groups(chosen[:-1])
+    with pytest.raises(ValueError):
+        ramp.fine_groups([[]] + chosen[1:])
+
+
+class ShortDie:
+    """Slices with known trip points in offset; a slice that decided high trips `memory` higher on
+    its next decision.  A disabled slice holds q low and keeps its history."""
+
+    def __init__(self, trips, memory=0.0):
+        self.trips = np.asarray(trips, dtype=float)
+        self.memory = memory
+        self.offsets = np.full(SLICES, np.nan)
+        self.last = np.zeros(SLICES, dtype=int)
+        self.cycle = -1
+        self.phase = None
+        self.cycles = Counter()
+        self.extended = Counter()
+        self.low_misses = 0
+        self.enabled = np.zeros(SLICES, dtype=bool)
+
+    def set_offsets(self, offsets):
+        for index, offset in offsets.items():
+            self.offsets[index] = offset
+
+    def set_enables(self, enabled):
+        self.enabled = np.asarray(enabled, dtype=bool)
+
+    def fire(self, enabled, following):
+        self.set_enables(enabled)
+        if np.isnan(self.offsets[self.enabled]).any():
+            raise ValueError("a firing slice has no offset")
+        self.cycle += 1
+        self.cycles[self.phase] += 1
+        decided = ((self.offsets > self.trips + self.memory * self.last) & self.enabled).astype(int)
+        self.last = np.where(self.enabled, decided, self.last)
+        self.set_offsets(following)
+        return decided
+
+
+def die_offsets(seed=3, sigma=13e-3):
+    random = np.random.default_rng(seed)
+    transfer = linear_transfer()
+    ideal = np.repeat(selection.thresholds(), COPIES)
+    inputs = ideal + random.normal(0, sigma, SLICES)
+    offsets = np.interp(inputs, transfer.levels, transfer.differences) - transfer.zero
+    return transfer, inputs, offsets
+
+
+@pytest.mark.parametrize("memory", [0.0, 3e-3])
+def test_short_search_refines_the_nearest_copies(memory):
+    transfer, inputs, offsets = die_offsets()
+    short = ShortDie(offsets, memory)
+    low, high, trips, groups = ramp.short_search(short, transfer)
+    found = np.isfinite(trips)
+    assert found.any(axis=1).all()
+    # each refined copy to the resolution, measured after a low decision whatever the memory
+    assert np.abs(trips[found] - inputs.reshape(TAPS, COPIES)[found]).max() <= 0.6e-3
+    # the chosen copy is the nearest, or one within the bisection's resolution of it
+    distance = np.abs(inputs.reshape(TAPS, COPIES) - selection.thresholds()[:, None])
+    chosen = ramp.choose(trips)
+    assert (distance[np.arange(TAPS), chosen] <= distance.min(axis=1) + 0.6e-3).all()
+    assert np.count_nonzero(chosen != distance.argmin(axis=1)) <= 2
+    assert ((low <= inputs.reshape(TAPS, COPIES) + 1e-12) | (memory > 0)).all()
+
+
+def test_short_search_counts_its_cycles():
+    transfer, inputs, offsets = die_offsets(seed=11)
+    short = ShortDie(offsets)
+    low, high, trips, groups = ramp.short_search(short, transfer)
+    planned = ramp.plan(5, groups)
+    assert short.cycles["settling"] == planned["settling"]
+    assert short.cycles["coarse"] == planned["coarse"] == ramp.COARSE_STEPS * COPIES
+    assert short.extended["fine"] == 0
+    assert short.cycles["fine"] == planned["fine"]
+
+
+def test_short_search_resolution_and_reach():
+    assert 2 * ramp.COARSE_HALF / 2 ** ramp.COARSE_STEPS <= 4e-3
+    width = 2 * ramp.COARSE_HALF / 2 ** ramp.COARSE_STEPS + 2 * ramp.FINE_MARGIN
+    assert width / 2 ** ramp.FINE_STEPS <= 0.5e-3
+
+
+def test_short_search_fails_on_a_tap_out_of_range():
+    transfer, inputs, offsets = die_offsets()
+    offsets[slice_index(6, 0):slice_index(7, 0)] += 0.1
+    with pytest.raises(ValueError):
+        ramp.short_search(ShortDie(offsets), transfer)
+
+
+def test_fine_search_probes_after_a_low_decision_of_the_same_group():
+    trips = np.linspace(-0.2, 0.2, SLICES)
+    short = ShortDie(trips, memory=5e-3)
+    history = []
+    original = short.fire
+
+    def fire(enabled, following):
+        decided = original(enabled, following)
+        history.append((tuple(np.nonzero(enabled)[0]), decided[enabled].tolist()))
+        return decided
+
+    short.fire = fire
+    groups = [[slice_index(tap, 0) for tap in range(1, TAPS + 1)], [slice_index(3, 1), slice_index(9, 2)]]
+    low, high = trips - 2e-3, trips + 2e-3
+    found = ramp.fine_search(short, groups, low, high)
+    assert max(abs(found[index] - trips[index]) for index in found) <= 0.5e-3
+    # every probe cycle of a group follows a cycle of the same group with every slice low
+    for number in range(1, len(history), 2):
+        assert history[number][0] == history[number - 1][0]
+        assert not any(history[number - 1][1])
+    assert short.low_misses == 0
+
+
+def test_plan_of_a_ramp_run():
+    planned = ramp.plan(5)
+    assert tuple(planned) == ramp.PHASES
+    assert planned["coarse"] == 20 and planned["fine"] == 16 and planned["corner"] == 65
+    assert 210 <= sum(planned.values()) <= 225
+    assert ramp.plan(7)["latency"] - ramp.plan(5)["latency"] == 2
