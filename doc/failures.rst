@@ -113,6 +113,46 @@ Drift above 4 mV
    2. The drift split on the offset bench: 40 copies on the slow process, searched at 27 C and 1.2 V and again at -40 C and 1.08 V on the same draws (schematic, seeds 1 and 2, scratch runs of the offset bench on edited copies of the comparator, not kept). Each copy's offset moved with a sigma of 3.79 and 3.49 mV (largest 8.67 and 9.53 mV), so on the schematic the comparators alone account for the ramp's drift at slow. Doubling the width of one group at a time gave 2.48 and 2.22 mV for the whole latch, 2.56 and 2.30 mV for its NMOS alone, 2.16 and 1.85 mV for the clocked switches and 1.68 and 1.44 mV for the latch at four times the width, so the latch NMOS and the clocked switches carry most of it, through a gain from the input that changes with supply and temperature. The latch NMOS and the switches both at twice the width gave 1.57 and 1.34 mV, and with the latch NMOS at four times 1.28 and 1.05 mV. That pair of changes moved the aperture at slow from 0.500 to 0.681 ns (convert bench, schematic), past its 0.6 ns bound. With the clock driver also at twice the width it came back to 0.540 ns, with an ENOB of 3.95 bit and no code error, but the ramp bench at slow on that variant stopped at both seeds with a corner trip point outside its extended bracket. Not kept.
    3. The comparator's reset and equalising PMOS at twice the width, tried on the extracted netlist of the slice in a scratch copy (not drawn). The ramp bench at slow gave 22.25 mV at seed 2 (tap 4), with moves of both signs from -22.25 to +13.25 mV and 17 bracket extensions, and stopped at seed 1 on 'timestep too small' 71 ns into the search. Not kept. The selected trip points at slow on the extracted slice thus move by more than any copy of the offset bench on the same extracted slice (10.5 and 10.1 mV at most, seeds 1 and 2, scratch runs), so a share of the drift comes from the whole circuit at -40 C and not from the comparator's offset. With the input set 1 ns in place of 0.75 ns before each edge (scratch run of the ramp bench at slow on the unchanged extracted slice, seed 1) the moves stayed within 1 mV of those of the sign-off run (-27.25 mV at tap 1 again) with 28 reversals, so the settling of the input before the edge is not the cause. Seed 2 of that run stopped in the search with a trip point outside its bracket. Open.
 
+   The cause of the slow moves is the comparator's memory of its last decision, not the settling of a search step (Search step against the comparator's memory, below).
+
+Search step against the comparator's memory
+   Each step of the trip search sets the input 0.75 ns before the clock edge (0.625 periods after the edge before) and reads the decision just before the edge after. The question was whether the signal lines, the ladder taps or the comparator's inner nodes still carry the step at -40 C. Scratch runs of flash_core on the extracted slice answered it, at seed 1 of the corner's mismatch, with copy 0 of every tap enabled and the ramp bench's fine load (relative tolerance 3e-4). The step runs held the input and stepped it as the search does, by 4 mV and 2 mV bisection steps, a 31.25 mV move to the next tap, a 172 mV jump to the top tap, the low cycle (470 mV down) and the return to tap 1, each held 10 to 50 cycles (149 cycles at slow and 149 at tt). Each deviation below is the node's value at the comparator's sampling instant of the first edge after the change, less its value at the same instant at the end of the hold. The lines and taps are read where the comparator clock (clkc) of the tap-8 slice crosses half the supply, 0.50 ns after the clock pin at slow and 0.31 ns at tt, which is 1.25 ns and 1.06 ns after the input change. The inner nodes of the slices of taps 1, 8 and 15 are read at the start of their evaluation (clkc at a tenth of the supply).
+
+   =====================================================================  ==================  ==================
+   Node, worst step                                                       slow (mV)           tt (mV)
+   =====================================================================  ==================  ==================
+   voutp less voutn, at the comparator clock                              0.018               0.010
+   voutp less voutn, at the clock pin edge (0.75 ns after the change)     0.24                0.14
+   slice input (voutp less voutn less its tap pair), taps 1, 8 and 15     0.019               0.017
+   tap pair (tap k less tap 16 - k)                                       0.004               0.013
+   any single tap, first cycle and the 9 after it                         0.022               0.026
+   ibias (gate of the follower current sources)                           0.044               0.042
+   drainp less drainn                                                     0.4                 0.3
+   sourcep less sourcen, first edge after a change of decision            33 to 40            12 to 15
+   outp less outn, first edge after a change of decision                  6.4 to 9.5          0.4 to 0.5
+   =====================================================================  ==================  ==================
+
+   The input path is settled well under the 0.5 mV resolution at the sampling instant after every step, the low cycle included. The lines settle with a time constant of about 0.12 ns, and no tap shows a slow mode above 0.02 mV over 50 cycles, so the ladder's 45 ns mode is not excited measurably with 15 slices firing. The bias node recovers over about 20 cycles, but it moves the followers and replicas together. The latch's source nodes, which nothing resets, and the outputs hold the last decision instead. Once the decisions stop changing they are back within about 1 mV on the next edge, so the memory reaches back one decision. At slow the reset phase is also short, because clkc rises 0.50 ns after the rising clock edge but falls 0.79 to 0.83 ns after the falling edge, which leaves 0.67 to 0.71 ns of reset (0.81 ns at tt).
+
+   The trip runs bisected copy 0 of taps 1 and 8 to 0.25 mV with four step patterns, on the slow process at 1.2 V and 27 C (288 cycles) and at the corner's 1.08 V and -40 C (372 cycles). In the search's pattern the step before each probe lies 31.25 mV below it, so the slice has just decided 0, as it has in the ramp's search, where each probe follows a lower probe or the low cycle. The other patterns set the probe 1.0 ns before the edge, put a decision of 1 before it, or hold the probe for four cycles after that decision of 0 and read the last.
+
+   ========================================================  ===========  ===========  ===========  ===========
+   Trip point (mV), copy 0, seed 1                           tap 1, 27 C  tap 1, slow  tap 8, 27 C  tap 8, slow
+   ========================================================  ===========  ===========  ===========  ===========
+   after a 0, input 0.75 ns before the edge (the search)     -227.375     -256.125     3.375        0.125
+   after a 0, input 1.0 ns before the edge                   -227.375     -256.375     3.375        0.125
+   after a 1, input 0.75 ns before the edge                  -213.875     -221.6 (a)   13.125       31.375
+   input held four cycles, last decision                     -213.625     -221.625     12.375       32.125
+   memory, trip after a 1 less trip after a 0                13.5         34.5         9.75         31.25
+   move of the search's trip point from 27 C to slow                      -28.75                    -3.25
+   ========================================================  ===========  ===========  ===========  ===========
+
+   (a) In the last four steps of that bisection the cycle before the probe (-224.25 mV) itself followed a decision of 1 and decided 0, so the records bound the trip point after a 1 between -224.5 and -221.5 mV, and the held run puts it at -221.625 mV.
+
+   With the input held, the decisions alternate 1010 on every cycle over a band from the trip point after a 0 to that after a 1. The band is 9.75 to 13.5 mV wide at 27 C and 31 to 35 mV, about one LSB, at slow, so a held step does not give a single trip point there. The search reads the lower edge of that band. The band widens downward at tap 1 and upward at tap 8, so the search's trip point moves by -28.75 mV at tap 1 and -3.25 mV at tap 8, close to the largest move of the sign-off run, -27.25 mV at tap 1 of seed 1 (on its selected copy, which need not be copy 0). Setting the input 1.0 ns before the edge changed no trip point by more than one 0.25 mV step, in agreement with the scratch ramp run of attempt 3 of Drift above 4 mV. The drift at slow is therefore the comparator's own memory (section Reversals at slow), and the input path has no share in it above 0.02 mV.
+
+   The search's timing is kept. A step needs one cycle, and holding it longer settles nothing further. The input must not be moved earlier than 0.75 ns before the edge. At slow it is already changed while clkc of the cycle before is still high, and in the step run the outputs of that cycle's decisions came 0.9 of the supply apart only 0.78 to 1.24 ns after its edge, so an earlier change can reach a marginal decision of the probe before. The circuit is left as it is for the comparator's reset work. Open.
+
 KLU stopped the ramp bench at its first operating point
    With ``.option klu`` (about 10% less time a cycle at slow), a trial run of the ramp bench stopped on a singular-matrix warning at a noise node (#noi) of the PSP devices in the first operating-point attempt, which ngspice then solves by gmin stepping as it does with the default solver. Fix: the bench let that warning alone through, and every other singular matrix still stopped the run. On the extracted slice the same first attempt names a latch node (xlatch_reset_pulse, xlatch_state of slice 0), and the clean-clone run of revision 895acd8 lost both ramp runs at tt on it. Fix: a singular matrix is let through wherever it stands only when the next line starts gmin stepping and the stepping completes (spice.Screen); any other stops the run.
 
