@@ -34,6 +34,8 @@ COARSE_STEPS = 5
 FINE_MARGIN = 0.002
 FINE_STEPS = 4
 FINE_EXTENSIONS = 3
+# a third candidate at a tap lies within a few mV of the two nearer ones, and costs eight cycles
+MOST_FINE_GROUPS = 2
 LOW_STEP = LSB
 SHORT_READ = 0.875
 
@@ -329,12 +331,12 @@ class Flash:
         self.advance()
 
 
-def write_deck(folder, header, netlist, name, reltol, decoder, core=CORE):
+def write_deck(folder, header, netlist, name, reltol, decoder, core=CORE, klu=True):
     lines = [
         f"ramp {name}",
         f".include {header}",
         f".include {netlist}",
-        f".option reltol={reltol:g} klu",
+        f".option reltol={reltol:g}" + (" klu" if klu else ""),
     ]
     # a drawn slice comes extracted in the netlist, in place of its schematic
     if "slice" not in subcircuits(Path(netlist).read_text()):
@@ -534,16 +536,18 @@ def candidates(low, high, margin):
         far = np.maximum(np.abs(row_low - ideal), np.abs(row_high - ideal))
         if not np.isfinite(far.min()):
             raise ValueError(f"tap {tap}: no copy bracketed within the coarse search")
-        copies = [copy for copy in np.argsort(near, kind="stable") if near[copy] <= far.min() + margin]
+        centre = np.abs(np.where(np.isfinite(row_low + row_high), (row_low + row_high) / 2, np.inf) - ideal)
+        order = np.lexsort((centre, near))
+        copies = [copy for copy in order if near[copy] <= far.min() + margin]
         chosen.append([int(copy) for copy in copies])
     return chosen
 
 
-def fine_groups(chosen):
-    """Firing patterns of at most one candidate a tap."""
+def fine_groups(chosen, most=MOST_FINE_GROUPS):
+    """Firing patterns of at most one candidate a tap, the `most` nearest candidates of each tap."""
     if len(chosen) != TAPS or any(not copies for copies in chosen):
         raise ValueError("every tap needs a candidate")
-    depth = max(len(copies) for copies in chosen)
+    depth = min(most, max(len(copies) for copies in chosen))
     return [[slice_index(tap, copies[rank]) for tap, copies in enumerate(chosen, start=1) if len(copies) > rank]
             for rank in range(depth)]
 

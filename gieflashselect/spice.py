@@ -64,7 +64,8 @@ class Screen:
     KLU finds the matrix of the first operating-point attempt singular at some node (a noise node
     of the PSP devices, a latch node of the extracted slice), and ngspice then solves the operating
     point by gmin stepping as it does with the default solver.  A singular matrix is let through
-    only when the next line starts gmin stepping and the stepping completes.
+    only when the next line starts gmin stepping and the stepping completes, whatever singular
+    steps it meets on the way.
     """
 
     def __init__(self):
@@ -82,6 +83,9 @@ class Screen:
             self.suspect = None
         if self.stepping and line.startswith("stderr") and "dynamic gmin stepping completed" in low:
             self.suspect, self.stepping = None, False
+            return
+        # a singular step inside the stepping is judged by whether the stepping completes
+        if self.stepping and singular(line):
             return
         if singular(line):
             if self.suspect:
@@ -126,6 +130,8 @@ class Session:
         self.screen = Screen()
         self.exited = None
         self.cosim = self.cosim_used = self.started = False
+        self.captured = None
+        self.loaded = False
         self.lib = ctypes.CDLL("libngspice.so")
         self.lib.ngGet_Vec_Info.restype = POINTER(_Vector)
         self.lib.ngSpice_Command.argtypes = [c_char_p]
@@ -144,6 +150,8 @@ class Session:
     def _print(self, text, ident, user):
         line = text.decode(errors="replace")
         self.log.write(line + "\n")
+        if self.captured is not None:
+            self.captured.append(line)
         self.screen.feed(line)
         return 0
 
@@ -154,6 +162,15 @@ class Session:
     def command(self, text):
         self.lib.ngSpice_Command(text.encode())
         self.check(text)
+
+    def output(self, text):
+        """The lines that a command prints."""
+        self.captured = []
+        try:
+            self.command(text)
+            return self.captured
+        finally:
+            self.captured = None
 
     def check(self, what):
         errors = self.screen.faults()
@@ -166,12 +183,14 @@ class Session:
         if cosim and self.cosim_used:
             raise SpiceError(f"{deck}: a second circuit with d_cosim in one session")
         self.command(f"source {deck}")
+        self.loaded = True
         self.cosim, self.started = cosim, False
         self.cosim_used |= cosim
 
     def remove(self):
         """Unload the current circuit."""
         self.command("remcirc")
+        self.loaded = False
 
     def vector(self, name):
         info = self.lib.ngGet_Vec_Info(name.encode())

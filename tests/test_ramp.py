@@ -297,6 +297,12 @@ def test_singular_matrix_solved_by_gmin_stepping_is_let_through():
     assert screened(SINGULAR_LATCH, GMIN_START, GMIN_DONE, "stdout x", SINGULAR_NOISE, GMIN_START, GMIN_DONE) == []
 
 
+def test_singular_step_inside_completed_gmin_stepping_is_let_through():
+    # seen in an operating point of the short deck: a second singular node while stepping
+    assert screened(SINGULAR_LATCH, GMIN_START, SINGULAR_NOISE, GMIN_DONE) == []
+    assert screened(SINGULAR_LATCH, GMIN_START, SINGULAR_NOISE) == [SINGULAR_LATCH]
+
+
 def test_singular_matrix_not_solved_fails():
     assert screened(SINGULAR_LATCH) == [SINGULAR_LATCH]
     assert screened(SINGULAR_NOISE, GMIN_START) == [SINGULAR_NOISE]
@@ -430,6 +436,10 @@ def test_candidates_keep_copies_that_may_be_nearest_in_both_orders():
     swapped = ramp.candidates(low[:, ::-1], high[:, ::-1], 2e-3)
     assert swapped[0] == [2, 0]
     assert ramp.candidates(low, high, 0.0)[0] == [1]
+    # two brackets that both hold the threshold rank by their centres
+    low[1], high[1] = brackets(selection.thresholds()[1] + np.array([1.5e-3, -0.5e-3, 30e-3, 40e-3]))
+    assert ramp.candidates(low, high, 2e-3)[1] == [1, 0]
+    assert ramp.candidates(low[:, ::-1], high[:, ::-1], 2e-3)[1] == [2, 3]
 
 
 def test_candidates_take_an_open_bracket_as_far():
@@ -452,9 +462,10 @@ def test_fine_groups_one_slice_a_tap():
     chosen = [[0]] * TAPS
     chosen[3] = [2, 1, 0]
     chosen[9] = [3, 1]
-    groups = ramp.fine_groups(chosen)
+    groups = ramp.fine_groups(chosen, most=3)
     assert len(groups) == 3
     assert len(groups[0]) == TAPS and groups[1] == [slice_index(4, 1), slice_index(10, 1)] and groups[2] == [slice_index(4, 0)]
+    assert ramp.fine_groups(chosen) == groups[:2]
     with pytest.raises(ValueError):
         ramp.fine_groups(chosen[:-1])
     with pytest.raises(ValueError):
