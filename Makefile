@@ -78,3 +78,8 @@ plots: deps layout-png
 
 flow: deps
 	$(PYTHON) -m gieflashselect.flow
+
+.PHONY: cost
+
+cost: deps cosim layout
+	signoff run signoff/cost/cost.toml --out build/cost

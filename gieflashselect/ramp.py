@@ -49,7 +49,7 @@ LOW_MARGIN = 0.008
 RAMP_SAMPLES = 100
 READ_PHASE = 0.625
 SETTLED_LEAD = 50e-12
-PHASES = ("settling", "coarse", "fine", "warmup", "corner", "ramp", "latency")
+PHASES = ("settling", "coarse", "fine", "warmup", "ramp", "latency", "corner")
 
 # devices that show the temperature and supply in effect, and devices whose mismatch draws must
 # agree between the loads of the netlist
@@ -235,9 +235,9 @@ def plan(latency, fine_groups=2):
         "coarse": COARSE_STEPS * COPIES,
         "fine": fine_groups * FINE_STEPS * 2,
         "warmup": CORNER_WARMUP,
-        "corner": (TAPS + 1) * DRIFT_STEPS + 1,
         "ramp": RAMP_SAMPLES,
         "latency": latency + 1,
+        "corner": (TAPS + 1) * DRIFT_STEPS + 1,
     }
 
 
@@ -650,9 +650,21 @@ def choose(refined):
     return np.array([selection.nearest(refined[tap - 1], tap) for tap in range(1, TAPS + 1)])
 
 
-def corner_trips(flash, selected, calibration):
+def corner_centres(levels, decisions, selected, calibration):
+    """Centre of each selected slice's corner bracket: the middle of the ramp step at which it first
+    decides 1, which follows a 0 as a probe of the bisection does, or its calibration trip point
+    where the ramp does not cross it."""
+    centres = np.array(calibration, dtype=float)
+    for tap in range(1, TAPS + 1):
+        ones = np.flatnonzero(decisions[:, slice_index(tap, selected[tap - 1])])
+        if ones.size and ones[0] > 0:
+            centres[tap - 1] = 0.5 * (levels[ones[0] - 1] + levels[ones[0]])
+    return centres
+
+
+def corner_trips(flash, selected, centres):
     flash.phase = "corner"
-    jobs = [Job(slice_index(tap, selected[tap - 1]), calibration[tap - 1] - DRIFT_BUDGET, calibration[tap - 1] + DRIFT_BUDGET,
+    jobs = [Job(slice_index(tap, selected[tap - 1]), centres[tap - 1] - DRIFT_BUDGET, centres[tap - 1] + DRIFT_BUDGET,
                 DRIFT_STEPS, DRIFT_EXTENSIONS) for tap in range(1, TAPS + 1)]
     return np.array(bisect_together(flash, jobs))
 
@@ -691,7 +703,7 @@ def main():
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     short_deck = write_short_deck(folder, header, netlist, RELTOL)
     convert_deck = write_deck(folder, header, netlist, "convert", RELTOL, decoder=True)
-    short_cycles = SHORT_WARMUP + COARSE_STEPS * COPIES + COPIES * 2 * FINE_STEPS * (FINE_EXTENSIONS + 1) + 2
+    short_cycles = SHORT_WARMUP + COARSE_STEPS * COPIES + MOST_FINE_GROUPS * 2 * FINE_STEPS * (FINE_EXTENSIONS + 1) + 2
     convert_cycles = CORNER_WARMUP + (TAPS + 1) * DRIFT_STEPS * (DRIFT_EXTENSIONS + 1) + 1 + RAMP_SAMPLES + latency + 4
     saved = [f"q{index}" for index in range(SLICES)] + ["vdd"]
     session = spice.Session(folder / "ngspice.log")
@@ -732,12 +744,15 @@ def main():
     converting.set_enables(one_a_tap(selected))
     converting.phase = "warmup"
     for _ in range(CORNER_WARMUP):
-        converting.convert(0.0)
+        converting.convert(ramp_levels()[0])
     corner_conditions = conditions(session)
     check_conditions(corner_conditions, temp, vdd)
     check_followed(search_conditions, corner_conditions)
-    corner = corner_trips(converting, selected, calibration)
+
+    # the ramp first, so that each corner bracket starts about the slice's own crossing; at slow
+    # the trip points move by up to 28 mV, which costs a bracket four extensions about calibration
     levels, decisions, codes = ramp(converting, latency)
+    corner = corner_trips(converting, selected, corner_centres(levels, decisions, selected, calibration))
     usage = resource.getrusage(resource.RUSAGE_SELF)
     session.close()
     benches = (short, converting)

@@ -11,6 +11,8 @@ import numpy as np
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FATAL = ("error", "timestep too small", "simulation interrupted due to error", "singular matrix")
 COSIM_FATAL = ("mismatched xspice/co-simulator", "d_cosim failed")
+# the ends of an operating-point search that has found its solution
+SOLVED = ("gmin stepping completed", "source stepping completed", "transient op finished successfully")
 
 
 class SpiceError(RuntimeError):
@@ -64,8 +66,9 @@ class Screen:
     KLU finds the matrix of the first operating-point attempt singular at some node (a noise node
     of the PSP devices, a latch node of the extracted slice), and ngspice then solves the operating
     point by gmin stepping as it does with the default solver.  A singular matrix is let through
-    only when the next line starts gmin stepping and the stepping completes, whatever singular
-    steps it meets on the way.
+    only when the next line starts gmin stepping and the search completes, by that stepping or by
+    those that ngspice falls back on (true gmin, source stepping, a transient operating point),
+    whatever singular steps it meets on the way.
     """
 
     def __init__(self):
@@ -81,7 +84,7 @@ class Screen:
                 return
             self.errors.append(self.suspect)
             self.suspect = None
-        if self.stepping and line.startswith("stderr") and "dynamic gmin stepping completed" in low:
+        if self.stepping and line.startswith("stderr") and any(end in low for end in SOLVED):
             self.suspect, self.stepping = None, False
             return
         # a singular step inside the stepping is judged by whether the stepping completes

@@ -118,6 +118,7 @@ def test_cell_pattern_expanded():
 @pytest.mark.parametrize("target, configs", [
     ("convert", [CORE]),
     ("crossings", ["signoff/crossings/crossings.toml"]),
+    ("cost", ["signoff/cost/cost.toml"]),
     ("check", configurations()),
 ])
 def test_target_builds_what_its_configurations_name(clean_tree, target, configs):

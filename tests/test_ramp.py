@@ -303,6 +303,16 @@ def test_singular_step_inside_completed_gmin_stepping_is_let_through():
     assert screened(SINGULAR_LATCH, GMIN_START, SINGULAR_NOISE) == [SINGULAR_LATCH]
 
 
+def test_singular_matrix_solved_by_a_fallback_is_let_through():
+    # seen on the whole circuit at -40 C: every stepping fails, the transient operating point solves it
+    failed = ["stderr Warning: Dynamic gmin stepping failed", "stderr Note: Starting true gmin stepping",
+              "stderr Warning: True gmin stepping failed", "stderr Note: Starting source stepping",
+              "stderr Warning: source stepping failed", "stderr Note: Transient op started"]
+    assert screened(SINGULAR_LATCH, GMIN_START, *failed, "stderr Note: Transient op finished successfully") == []
+    assert screened(SINGULAR_LATCH, GMIN_START, *failed) == [SINGULAR_LATCH]
+    assert screened(SINGULAR_LATCH, GMIN_START, *failed[:2], "stderr Note: True gmin stepping completed") == []
+
+
 def test_singular_matrix_not_solved_fails():
     assert screened(SINGULAR_LATCH) == [SINGULAR_LATCH]
     assert screened(SINGULAR_NOISE, GMIN_START) == [SINGULAR_NOISE]
@@ -586,3 +596,41 @@ def test_plan_of_a_ramp_run():
     assert planned["coarse"] == 20 and planned["fine"] == 16 and planned["corner"] == 65
     assert 210 <= sum(planned.values()) <= 225
     assert ramp.plan(7)["latency"] - ramp.plan(5)["latency"] == 2
+
+
+def test_corner_centres_from_the_first_crossing_of_the_ramp():
+    levels = ramp.ramp_levels()
+    selected = np.array([1] * TAPS)
+    calibration = selection.thresholds() + 1e-3
+    decisions = np.zeros((levels.size, SLICES), dtype=int)
+    for tap in range(1, TAPS + 1):
+        decisions[6 * tap:, slice_index(tap, 1)] = 1
+    # tap 2 toggles above its crossing, tap 3 decides 1 from the first sample, tap 4 never
+    decisions[13::2, slice_index(2, 1)] = 0
+    decisions[:, slice_index(3, 1)] = 1
+    decisions[:, slice_index(4, 1)] = 0
+    decisions[:, slice_index(5, 0)] = 1
+    centres = ramp.corner_centres(levels, decisions, selected, calibration)
+    for tap in (1, 2, 5, 15):
+        assert centres[tap - 1] == pytest.approx(0.5 * (levels[6 * tap - 1] + levels[6 * tap]))
+    assert centres[2] == calibration[2] and centres[3] == calibration[3]
+
+
+def test_corner_search_after_the_ramp_needs_no_extension():
+    trips = selection.thresholds()[:, None] + np.zeros((TAPS, COPIES))
+    corner = trips.copy()
+    corner[:, 1] += np.linspace(-28e-3, 9e-3, TAPS)
+    flash = Die(corner, corner)
+    selected = np.array([1] * TAPS)
+    flash.set_enables(ramp.one_a_tap(selected))
+    flash.phase = "warmup"
+    flash.convert(ramp.ramp_levels()[0])
+    levels, decisions, codes = ramp.ramp(flash, flash.latency)
+    centres = ramp.corner_centres(levels, decisions, selected, trips[:, 1])
+    found = ramp.corner_trips(flash, selected, centres)
+    assert np.abs(found - corner[:, 1]).max() <= 0.5e-3
+    assert flash.extended["corner"] == 0
+    # about calibration the same search extends its brackets
+    flash.extended.clear()
+    ramp.corner_trips(flash, selected, trips[:, 1])
+    assert flash.extended["corner"] > 4
