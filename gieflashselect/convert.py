@@ -108,6 +108,7 @@ def main():
         table = records.read_table(folder / RECORD, ["time", "clk", "vin", "vsup"] + [f"code{b}" for b in range(6)])
         sampling, codes = decode(table, decoder_latency())
         result = figures(table["time"], table["vin"], sampling, codes)
+        result["cycles"] = records.clock_periods(table)
     except (records.RecordError, ValueError) as error:
         print(f"convert: {error}, no figures", file=sys.stderr)
         return 1

@@ -1,13 +1,18 @@
 """Post-processing of the kickback bench: tap disturbance against the quiet ladder, and the
 kick on the signal lines.
 
-The deck writes lines15.txt (time, clk, vsup, linep, linen) from a short run with copy 0 of
-every tap firing, and kickback.txt (the same columns and tap1 to tap15) from a run with all
-60 firing.  In kickback.txt the first row is the operating point before the clock starts,
-which gives the quiet tap voltages.  The deck holds each input for a block of clock cycles;
-only the last MEASURED cycles of each block are judged, so that the ladder has reached its
-clocked steady state.  A signal-line kick is taken against the line's own level just before
-each edge, because the lines settle within a cycle.
+The deck first holds the clock low, steps both references and writes the centre tap on a
+0.5 ns grid (ladder.txt, columns time and tap), from which it takes the ladder's slowest time
+constant and the length of a block of cycles.  It then writes lines15.txt (time, clk, vsup,
+linep, linen) from a run of one block with copy 0 of every tap firing, and kickback.txt (time,
+clk, vsup, vin, linep, linen, tap1 to tap15) from a run of two blocks with all 60 firing, the
+input stepping once between them.  The first row of kickback.txt is the operating point before
+the clock starts, which gives the quiet tap voltages.
+
+Each condition is judged on its last MEASURED cycles, which must start at least SETTLING time
+constants after the condition does: its first clock edge, or the input step.  A signal-line
+kick is taken against the line's own level just before each edge, because the lines settle
+within a cycle.
 """
 
 import os
@@ -20,10 +25,67 @@ from . import TAPS, records
 
 RECORD = "kickback.txt"
 LINES = "lines15.txt"
-BLOCK = 66
-LINE_CYCLES = 12
+LADDER = "ladder.txt"
 MEASURED = 4
+SETTLING = 3
 EARLY = 10e-12
+
+FIT_START = 45e-9
+FIT_STOP = 145e-9
+FIT_LAG = 20e-9
+FIT_SPREAD = 0.05
+
+
+def time_constant(time, wave, start=FIT_START, stop=FIT_STOP, lag=FIT_LAG):
+    """Time constant of the slowest mode of a settling wave, fitted to the logarithm of its
+    change over `lag` from `start` to `stop`, so that the final level is not needed."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.size < 2 or time[0] > start or time[-1] < stop + lag:
+        raise records.RecordError(f"ladder record does not cover {start * 1e9:g} to {(stop + lag) * 1e9:g} ns")
+    instants = time[(time >= start) & (time <= stop)]
+    change = np.interp(instants + lag, time, wave) - np.interp(instants, time, wave)
+    if instants.size < 3 or not (np.all(change > 0) or np.all(change < 0)):
+        raise records.RecordError("the ladder record does not settle in one direction")
+    decay = np.log(np.abs(change))
+    fit = np.polyfit(instants, decay, 1)
+    if not fit[0] < 0:
+        raise records.RecordError("the ladder record does not decay")
+    if np.abs(decay - np.polyval(fit, instants)).max() > FIT_SPREAD:
+        raise records.RecordError("the ladder record does not settle with one time constant")
+    return -1 / fit[0]
+
+
+def input_step(time, vin):
+    """Instant at which the input crosses halfway from its first level to its last, once."""
+    vin = np.asarray(vin, dtype=float)
+    if abs(vin[-1] - vin[0]) < 10e-3:
+        raise records.RecordError("the input does not step")
+    middle = 0.5 * (vin[0] + vin[-1])
+    steps = np.concatenate([records.crossings(time, vin, middle), records.crossings(time, vin, middle, rising=False)])
+    if steps.size != 1:
+        raise records.RecordError(f"the input crosses its middle level {steps.size} times, once needed")
+    return float(steps[0])
+
+
+def measured_cycles(edges, start, stop):
+    """Edge indices of the last MEASURED cycles between `start` and `stop`, and the time from
+    `start` to the first of them."""
+    inside = np.flatnonzero((edges >= start) & (edges <= stop))
+    if inside.size < MEASURED + 1:
+        raise records.RecordError(f"{inside.size} clock edges in a condition, {MEASURED + 1} needed")
+    first, last = int(inside[-MEASURED - 1]), int(inside[-1])
+    return first, last, edges[first] - start
+
+
+def settled(settling, tau):
+    """Settling of a condition in time constants, which must reach SETTLING."""
+    if not tau > 0:
+        raise ValueError("ladder time constant must be positive")
+    count = settling / tau
+    if count < SETTLING:
+        raise records.RecordError(f"measured cycles start {count:.2f} ladder time constants into their condition, {SETTLING} needed")
+    return count
 
 
 def disturbance(time, taps, quiet, edges, first, last):
@@ -61,18 +123,40 @@ def line_kick(time, linep, linen, edges, first, last):
     return common_peak, difference_peak
 
 
-def figures(table, blocks):
-    time = table["time"]
+def clock_edges(table):
     vdd = float(np.median(table["vsup"]))
-    edges = records.crossings(time, table["clk"], vdd / 2)
+    return records.crossings(table["time"], table["clk"], vdd / 2)
+
+
+def blocks(table):
+    """Measured cycles (first edge, last edge, settling) of the two blocks of the 60-firing run:
+    from the first clock edge to the input step, and from the step to the end of the record."""
+    time = table["time"]
+    edges = clock_edges(table)
+    if edges.size == 0:
+        raise records.RecordError("no clock edges")
+    step = input_step(time, table["vin"])
+    return edges, [measured_cycles(edges, edges[0], step), measured_cycles(edges, step, time[-1])]
+
+
+def line_cycles(table):
+    """Measured cycles (first edge, last edge, settling) of the 15-firing run."""
+    edges = clock_edges(table)
+    if edges.size == 0:
+        raise records.RecordError("no clock edges")
+    return edges, measured_cycles(edges, edges[0], table["time"][-1])
+
+
+def figures(table, tau):
+    time = table["time"]
+    edges, windows = blocks(table)
     taps = np.array([table[f"tap{tap}"] for tap in range(1, TAPS + 1)])
     quiet = taps[:, 0]
-    if edges.size < blocks * BLOCK:
-        raise records.RecordError(f"{edges.size} clock edges, {blocks * BLOCK} needed")
-    results = [disturbance(time, taps, quiet, edges, block * BLOCK - MEASURED - 1, block * BLOCK - 1) for block in range(1, blocks + 1)]
+    settling = min(settled(window[2], tau) for window in windows)
+    results = [disturbance(time, taps, quiet, edges, first, last) for first, last, _ in windows]
     peak = max(results, key=lambda result: result[0])
     residual = max(results, key=lambda result: result[1])
-    lines = [line_kick(time, table["linep"], table["linen"], edges, block * BLOCK - MEASURED - 1, block * BLOCK - 1) for block in range(1, blocks + 1)]
+    lines = [line_kick(time, table["linep"], table["linen"], edges, first, last) for first, last, _ in windows]
     return {
         "line_cm_60_mv": 1e3 * max(line[0] for line in lines),
         "line_dm_60_mv": 1e3 * max(line[1] for line in lines),
@@ -80,25 +164,33 @@ def figures(table, blocks):
         "peak_tap": peak[2],
         "residual_mv": 1e3 * residual[1],
         "residual_tap": residual[3],
+        "settling_taus_60": settling,
     }
 
 
-def line_figures(table):
+def line_figures(table, tau):
     """Kick on the signal lines with 15 slices firing, over the last MEASURED cycles of the run."""
-    vdd = float(np.median(table["vsup"]))
-    edges = records.crossings(table["time"], table["clk"], vdd / 2)
-    common, difference = line_kick(table["time"], table["linep"], table["linen"], edges, LINE_CYCLES - MEASURED - 1, LINE_CYCLES - 1)
-    return {"line_cm_15_mv": 1e3 * common, "line_dm_15_mv": 1e3 * difference}
+    edges, (first, last, settling) = line_cycles(table)
+    common, difference = line_kick(table["time"], table["linep"], table["linen"], edges, first, last)
+    return {"line_cm_15_mv": 1e3 * common, "line_dm_15_mv": 1e3 * difference, "settling_taus_15": settled(settling, tau)}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    lines = records.read_table(folder / LINES, ["time", "clk", "vsup", "linep", "linen"])
-    table = records.read_table(folder / RECORD, ["time", "clk", "vsup", "linep", "linen"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
-    results = line_figures(lines)
-    results.update(figures(table, blocks=2))
+    try:
+        ladder = records.read_table(folder / LADDER, ["time", "tap"])
+        lines = records.read_table(folder / LINES, ["time", "clk", "vsup", "linep", "linen"])
+        table = records.read_table(folder / RECORD, ["time", "clk", "vsup", "vin", "linep", "linen"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
+        tau = time_constant(ladder["time"], ladder["tap"])
+        results = {"ladder_tau_ns": 1e9 * tau, "cycles": records.clock_periods(lines) + records.clock_periods(table)}
+        results.update(line_figures(lines, tau))
+        results.update(figures(table, tau))
+    except (records.RecordError, ValueError) as error:
+        print(f"kickback: {error}, no figures", file=sys.stderr)
+        return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -135,14 +135,10 @@ def worst(scores):
     return int(np.argmax(scores))
 
 
-def measured_cycles(block):
-    return block * kickback.BLOCK - kickback.MEASURED - 1, block * kickback.BLOCK - 1
-
-
 def kickback_record(path):
-    table = records.read_table(path / kickback.RECORD, ["time", "clk", "vsup", "linep", "linen"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
-    edges = records.crossings(table["time"], table["clk"], float(np.median(table["vsup"])) / 2)
-    return table, edges
+    table = records.read_table(path / kickback.RECORD, ["time", "clk", "vsup", "vin", "linep", "linen"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
+    edges, windows = kickback.blocks(table)
+    return table, edges, [window[:2] for window in windows]
 
 
 def figure(**options):
@@ -205,31 +201,29 @@ def plot_convert(runs, out):
 
 
 def plot_kickback(runs, out):
-    blocks = (1, 2)
     taps, lines = {}, {}
     for corner in CORNERS:
         path = folder(runs, "kickback", corner)
         # taps, block with the larger peak
-        table, edges = kickback_record(path)
+        table, edges, windows = kickback_record(path)
         time = table["time"]
         tap_waves = np.array([table[f"tap{tap}"] for tap in range(1, TAPS + 1)])
         quiet = tap_waves[:, 0]
-        peaks = [kickback.disturbance(time, tap_waves, quiet, edges, *measured_cycles(block))[0] for block in blocks]
-        first, last = measured_cycles(blocks[worst(peaks)])
+        peaks = [kickback.disturbance(time, tap_waves, quiet, edges, *window)[0] for window in windows]
+        first, last = windows[worst(peaks)]
         window = (time >= edges[first]) & (time <= edges[last])
         taps[corner] = (time[window] - edges[first], tap_waves[:, window] - quiet[:, None])
 
         # signal lines, 60 firing
         common = (table["linep"] + table["linen"]) / 2
-        kicks = [kickback.line_kick(time, table["linep"], table["linen"], edges, *measured_cycles(block))[0] for block in blocks]
-        first, last = measured_cycles(blocks[worst(kicks)])
+        kicks = [kickback.line_kick(time, table["linep"], table["linen"], edges, *window)[0] for window in windows]
+        first, last = windows[worst(kicks)]
         kick_time, kick = cycle_deviation(time, common, edges, first, last)
         sixty = (kick_time - edges[first], kick)
 
         # signal lines, 15 firing
         fifteen = records.read_table(path / kickback.LINES, ["time", "clk", "vsup", "linep", "linen"])
-        edges = records.crossings(fifteen["time"], fifteen["clk"], float(np.median(fifteen["vsup"])) / 2)
-        first, last = kickback.LINE_CYCLES - kickback.MEASURED - 1, kickback.LINE_CYCLES - 1
+        edges, (first, last, _) = kickback.line_cycles(fifteen)
         kick_time, kick = cycle_deviation(fifteen["time"], (fifteen["linep"] + fifteen["linen"]) / 2, edges, first, last)
         lines[corner] = (sixty, (kick_time - edges[first], kick))
 

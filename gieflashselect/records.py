@@ -94,3 +94,12 @@ def integrate(time, wave, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(points, time, wave)
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points)))
+
+
+def clock_periods(table):
+    """Length of a record in periods of its clock, from the rising edges of clk at half of vsup."""
+    time = table["time"]
+    edges = crossings(time, table["clk"], float(np.median(table["vsup"])) / 2)
+    if edges.size < 2:
+        raise RecordError("fewer than two clock edges")
+    return float((time[-1] - time[0]) / np.median(np.diff(edges)))

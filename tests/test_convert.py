@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gieflashselect import convert, measure, records, rtl
+from gieflashselect import LSB, convert, measure, records, rtl
 
 
 def synthetic(latency, delay=0.1e-9, shift=0, period=2e-9, vdd=1.2):
@@ -91,6 +91,42 @@ def test_decode_fails_on_short_record():
     short = {name: wave[: wave.size // 2] for name, wave in table.items()}
     with pytest.raises(records.RecordError):
         convert.decode(short, 5)
+
+
+def record_error(count, cycles, phases=50):
+    """Largest ENOB difference of an ideal quantizer between a coherent record of `count`
+    samples and a long one, over the sine's phase and an offset of up to half an LSB."""
+    amplitude = 0.999 * measure.full_scale_amplitude()
+    worst = 0.0
+    for offset in np.linspace(-0.5, 0.5, 11) * LSB:
+        long = np.mean([measure.enob(measure.ideal_code(measure.coherent_sine(4096, 447, amplitude, phase) + offset), 447)
+                        for phase in np.linspace(0, 2 * np.pi, 5, endpoint=False)])
+        for phase in np.linspace(0, 2 * np.pi, phases, endpoint=False):
+            codes = measure.ideal_code(measure.coherent_sine(count, cycles, amplitude, phase) + offset)
+            worst = max(worst, abs(measure.enob(codes, cycles) - long))
+    return worst
+
+
+def test_record_holds_the_enob_of_an_ideal_quantizer():
+    assert record_error(convert.SAMPLES, convert.CYCLES) < 0.1
+
+
+@pytest.mark.parametrize("count, cycles", [(32, 3), (48, 5)])
+def test_shorter_records_miss_the_enob_of_an_ideal_quantizer(count, cycles):
+    assert record_error(count, cycles) > 0.3
+
+
+def test_main_prints_its_cycles(tmp_path, monkeypatch, capsys):
+    latency = rtl.decoder_latency()
+    table = synthetic(latency, delay=0.3e-9)
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    (tmp_path / convert.RECORD).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert convert.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["cycles"]) == pytest.approx(convert.WARMUP + convert.SAMPLES + latency + 4, abs=0.05)
+    assert float(printed["aperture_ns"]) == pytest.approx(0.3, abs=0.02)
 
 
 def test_main_without_record_fails(tmp_path, monkeypatch):

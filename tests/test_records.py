@@ -69,3 +69,14 @@ def test_integrate_outside_record():
         records.integrate(time, time, 3.0, 5.0)
     with pytest.raises(records.RecordError):
         records.integrate(time, time, 2.0, 2.0)
+
+
+def test_clock_periods_known_count():
+    period = 2e-9
+    time = np.arange(0, 80.5 * period, period / 50)
+    clk = 0.6 * (1 + np.clip(10 * np.sin(2 * np.pi * (time - period / 4) / period), -1, 1))
+    table = {"time": time, "clk": clk, "vsup": np.full_like(time, 1.2)}
+    assert records.clock_periods(table) == pytest.approx(80.5, abs=0.02)
+    table["vsup"] = np.full_like(time, 3.0)
+    with pytest.raises(records.RecordError):
+        records.clock_periods(table)
