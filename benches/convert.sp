@@ -13,7 +13,10 @@ convert: full-scale coherent sine through flash_core and the decoder, copy 0 of 
 vinp vinp_source 0 sin({vincm} 0.125 {fin} 0 0 83)
 vinn vinn_source 0 sin({vincm} -0.125 {fin} 0 0 83)
 
-* reltol stays at the configuration's 1e-4, since 1e-3 stops the slow corner with 'timestep too small'
+* KLU gives the same codes as the default solver at every corner. reltol stays at the
+* configuration's 1e-4, because 3e-4 moves six codes at tt and 1e-3 stops the slow corner
+* with 'timestep too small'.
+.option klu
 
 * warm-up, 64 samples, decoder latency and margin
 .tran 100p {80.5/fclk}

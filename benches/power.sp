@@ -10,6 +10,9 @@ power: flash_core at 500 MS/s with copy 0 of every tap, near-Nyquist sine
 vinp vinp_source 0 sin({vincm} 0.125 {fin} 0 0 0)
 vinn vinn_source 0 sin({vincm} -0.125 {fin} 0 0 0)
 
+* KLU and reltol 3e-4 move analog_mw by under 0.005 mW at tt, slow and fast
+.option klu reltol=3e-4
+
 * 8 cycles of warm-up, 16 measured
 .tran 100p {24.25/fclk}
 .csparam window_start={8.25/fclk}

@@ -259,6 +259,8 @@ Figures are the minimum and maximum over the three corners and, where the bench 
 
 Rows that miss their limit are open and stand in signoff/pending with their reasons and attempts: the code reversals and the drift at slow, the drift at fast, the signal-line kick, the model's agreement with the ramp at slow and the model yield at slow. At slow a slice that decided 1 needs more overdrive on the next cycle, so on a rising ramp the code falls one or two below the model's on every other sample (ramp_slow.png), and the selected trip points move down by up to 27 mV from calibration.
 
+The transistor ENOB comes from 64 samples of a coherent full-scale sine of 7 periods (54.7 MHz), after 4 cycles of warm-up and before the decoder latency, 80.5 cycles in all. On 64 samples an ideal 4-bit quantizer reads within 0.09 bit of its ENOB on a long record at every phase and at offsets up to half an LSB, while 32 or 48 samples leave it 0.33 bit off, more than the 0.21 bit by which the slow corner clears 3.6 bit (ideal quantizer through the project's ENOB code, tests/test_convert.py). The fitted aperture delay is resolved to the width of the delays that give the lowest code error, 10 ps at tt, 40 ps at slow (0.561 to 0.601 ns) and 24 ps at fast (scratch runs of the convert bench on revision 0f44c52, extracted slice).
+
 Model INL is the largest distance of a selected trip point from its ideal threshold at the corner, in LSB, with no gain or offset correction. A model die passes with an ENOB of 3.6 bit or more from a coherent sine of 127 cycles in 4096 samples and an INL of 0.6 LSB or less. The Nyquist ENOB uses 2039 cycles, the buffer's attenuation at that frequency from an ac run and the sampling skew of the slices from the spine.
 
 Timing

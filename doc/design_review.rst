@@ -45,7 +45,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - 7
      - With a 30 ns slowest ladder mode, a kickback bench that measures a few cycles after the operating point misses the steady shift of the taps.
      - medium
-     - The kickback bench holds each input for more than three ladder time constants and judges the last four cycles of each: 66 cycles since the taps carry 3 pF, whose slowest mode is about 44 ns.
+     - The kickback bench measures the ladder's slowest time constant at its own corner (about 51 ns at tt, 60 ns at slow and 43 ns at fast with the 3 pF taps) and holds each of its three conditions for three of them before the last four cycles, which it judges.
      - Kickback bench (kickback_peak, kickback_settled).
    * - 8
      - The ramp bench's search, selection and conversion cost more CPU time than the tool allows a run.
