@@ -1,8 +1,10 @@
-kickback: ladder time constant, signal lines with 15 slices firing, then ladder taps and signal lines with all 60
+kickback: ladder time constant, signal lines with 15 slices firing, then ladder taps with all 60
 
 .include circuits/slice.spice
 .include circuits/flash_core.spice
 .include benches/core_fixture.inc
+
+.option klu
 
 .param en_copy0=1 en_copy1=0 en_copy2=0 en_copy3=0
 .param block=100
@@ -10,6 +12,7 @@ kickback: ladder time constant, signal lines with 15 slices firing, then ladder 
 .csparam reference_top={vrefp+0.05}
 .csparam reference_bottom={vrefn+0.05}
 .csparam measured=4
+.csparam line_block=16
 
 * +0.25 LSB for a block of cycles, then +3.75 LSB for another
 vinp vinp_source 0 pwl(0 {vincm+0.25*31.25m} {(block+0.3)/fclk} {vincm+0.25*31.25m} {(block+0.3)/fclk+50p} {vincm+3.75*31.25m})
@@ -39,11 +42,11 @@ let centred = times - mean(times)
 let tau = -mean(centred * centred) / mean(centred * (decay - mean(decay)))
 wrdata ladder.txt tap
 
-* block of cycles, three time constants before the measured ones
+* tap blocks, three time constants before the measured cycles
 let block = ceil(3 * tau * rate) + measured + 1
-let short_stop = (block + 0.5) / rate
+let line_stop = (line_block + 0.5) / rate
 let long_stop = (2 * block + 0.5) / rate
-set short_stop = "$&short_stop"
+set line_stop = "$&line_stop"
 set long_stop = "$&long_stop"
 
 * alterparam and reset reload the deck, which brings back the clock and the references
@@ -51,9 +54,10 @@ alterparam block = $&block
 destroy all
 reset
 
-* copy 0 of every tap, the conversion's firing pattern
+* copy 0 of every tap, the conversion's firing pattern, at the configuration's tolerance
 save clk vdd xcore.voutp xcore.voutn
-tran 100p $short_stop
+tran 100p $line_stop
+rusage traniter accept rejected trantime > line_usage.txt
 let vsup = v(vdd)
 let linep = v(xcore.voutp)
 let linen = v(xcore.voutn)
@@ -65,13 +69,17 @@ alterparam en_copy1 = 1
 alterparam en_copy2 = 1
 alterparam en_copy3 = 1
 reset
-save clk vdd vinp vinn xcore.voutp xcore.voutn xcore.t1 xcore.t2 xcore.t3 xcore.t4 xcore.t5 xcore.t6 xcore.t7 xcore.t8
+
+* The taps' figures agree at 3e-4 and 1e-4, the signal lines' do not, so the lines are left out
+* of this run. A reset brings back the netlist's tolerance and a paused transient ignores a new
+* one, so the option goes between the reset and the tran.
+option reltol=3e-4
+save clk vdd vinp vinn xcore.t1 xcore.t2 xcore.t3 xcore.t4 xcore.t5 xcore.t6 xcore.t7 xcore.t8
 + xcore.t9 xcore.t10 xcore.t11 xcore.t12 xcore.t13 xcore.t14 xcore.t15
 tran 100p $long_stop
+rusage traniter accept rejected trantime > tap_usage.txt
 let vsup = v(vdd)
 let vin = v(vinp) - v(vinn)
-let linep = v(xcore.voutp)
-let linen = v(xcore.voutn)
 let tap1 = v(xcore.t1)
 let tap2 = v(xcore.t2)
 let tap3 = v(xcore.t3)
@@ -87,6 +95,6 @@ let tap12 = v(xcore.t12)
 let tap13 = v(xcore.t13)
 let tap14 = v(xcore.t14)
 let tap15 = v(xcore.t15)
-wrdata kickback.txt clk vsup vin linep linen tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
+wrdata kickback.txt clk vsup vin tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 .endc
 .end

@@ -1,21 +1,15 @@
 """Post-processing of the kickback bench: tap disturbance against the quiet ladder, and the
 kick on the signal lines.
 
-The deck first holds the clock low, steps both references and writes the centre tap on a
-0.5 ns grid (ladder.txt, columns time and tap), from which it takes the ladder's slowest time
-constant and the length of a block of cycles.  It then writes lines15.txt (time, clk, vsup,
-linep, linen) from a run of one block with copy 0 of every tap firing, and kickback.txt (time,
-clk, vsup, vin, linep, linen, tap1 to tap15) from a run of two blocks with all 60 firing, the
-input stepping once between them.  The first row of kickback.txt is the operating point before
-the clock starts, which gives the quiet tap voltages.
-
-Each condition is judged on its last MEASURED cycles, which must start at least SETTLING time
-constants after the condition does: its first clock edge, or the input step.  A signal-line
-kick is taken against the line's own level just before each edge, because the lines settle
-within a cycle.
+The first row of the tap record is the operating point before the clock starts, which gives the
+quiet tap voltages.  A tap block starts its measured cycles at least SETTLING ladder time
+constants after its condition does (its first clock edge, or the input step).  The signal lines
+settle within a cycle, so the line block needs only LINE_LEAD cycles before its measured ones,
+and a line kick is taken against the line's own level just before each edge.
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -26,14 +20,25 @@ from . import TAPS, records
 RECORD = "kickback.txt"
 LINES = "lines15.txt"
 LADDER = "ladder.txt"
+LINE_USAGE = "line_usage.txt"
+TAP_USAGE = "tap_usage.txt"
 MEASURED = 4
 SETTLING = 3
+LINE_LEAD = 12
 EARLY = 10e-12
 
 FIT_START = 45e-9
 FIT_STOP = 145e-9
 FIT_LAG = 20e-9
 FIT_SPREAD = 0.05
+
+# ngspice rusage lines
+USAGE = {
+    "iterations": "Transient iterations",
+    "accepted": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "seconds": "Transient analysis time",
+}
 
 
 def time_constant(time, wave, start=FIT_START, stop=FIT_STOP, lag=FIT_LAG):
@@ -148,31 +153,66 @@ def line_cycles(table):
 
 
 def figures(table, tau):
+    """Tap figures of the 60-firing run, the worst of its two blocks."""
     time = table["time"]
     edges, windows = blocks(table)
     taps = np.array([table[f"tap{tap}"] for tap in range(1, TAPS + 1)])
     quiet = taps[:, 0]
-    settling = min(settled(window[2], tau) for window in windows)
+    settling = [settled(window[2], tau) for window in windows]
     results = [disturbance(time, taps, quiet, edges, first, last) for first, last, _ in windows]
     peak = max(results, key=lambda result: result[0])
     residual = max(results, key=lambda result: result[1])
-    lines = [line_kick(time, table["linep"], table["linen"], edges, first, last) for first, last, _ in windows]
     return {
-        "line_cm_60_mv": 1e3 * max(line[0] for line in lines),
-        "line_dm_60_mv": 1e3 * max(line[1] for line in lines),
         "peak_mv": 1e3 * peak[0],
         "peak_tap": peak[2],
         "residual_mv": 1e3 * residual[1],
         "residual_tap": residual[3],
-        "settling_taus_60": settling,
+        "settling_taus_first": settling[0],
+        "settling_taus_second": settling[1],
     }
 
 
 def line_figures(table, tau):
-    """Kick on the signal lines with 15 slices firing, over the last MEASURED cycles of the run."""
-    edges, (first, last, settling) = line_cycles(table)
+    """Kick on the signal lines with 15 slices firing, over the last MEASURED cycles of the run,
+    and the length of the run up to its last measured edge."""
+    edges, (first, last, _) = line_cycles(table)
+    if first < LINE_LEAD:
+        raise records.RecordError(f"the line block has {first} cycles before its measured ones, {LINE_LEAD} needed")
+    if not tau > 0:
+        raise ValueError("ladder time constant must be positive")
     common, difference = line_kick(table["time"], table["linep"], table["linen"], edges, first, last)
-    return {"line_cm_15_mv": 1e3 * common, "line_dm_15_mv": 1e3 * difference, "settling_taus_15": settled(settling, tau)}
+    return {
+        "line_cm_15_mv": 1e3 * common,
+        "line_dm_15_mv": 1e3 * difference,
+        "line_cycles": last,
+        "line_taus": (edges[last] - edges[0]) / tau,
+    }
+
+
+def usage(path):
+    """Counts and seconds of one transient from the deck's rusage file."""
+    path = Path(path)
+    if not path.is_file():
+        raise records.RecordError(f"{path}: no such record")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(.+?)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise records.RecordError(f"{path}: unread line {line!r}")
+        found[match.group(1)] = match.group(2)
+    counts = {}
+    for key, name in USAGE.items():
+        if name not in found:
+            raise records.RecordError(f"{path}: no {name!r}")
+        try:
+            counts[key] = float(found[name])
+        except ValueError:
+            raise records.RecordError(f"{path}: {name} {found[name]!r} is not a number") from None
+    if counts["accepted"] < 1 or counts["seconds"] < 0:
+        raise records.RecordError(f"{path}: no accepted time points")
+    return counts
 
 
 def main():
@@ -180,11 +220,19 @@ def main():
     try:
         ladder = records.read_table(folder / LADDER, ["time", "tap"])
         lines = records.read_table(folder / LINES, ["time", "clk", "vsup", "linep", "linen"])
-        table = records.read_table(folder / RECORD, ["time", "clk", "vsup", "vin", "linep", "linen"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
+        table = records.read_table(folder / RECORD, ["time", "clk", "vsup", "vin"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
         tau = time_constant(ladder["time"], ladder["tap"])
-        results = {"ladder_tau_ns": 1e9 * tau, "cycles": records.clock_periods(lines) + records.clock_periods(table)}
+        line_periods, tap_periods = records.clock_periods(lines), records.clock_periods(table)
+        line_usage, tap_usage = usage(folder / LINE_USAGE), usage(folder / TAP_USAGE)
+        results = {"ladder_tau_ns": 1e9 * tau, "cycles": line_periods + tap_periods}
         results.update(line_figures(lines, tau))
         results.update(figures(table, tau))
+        results.update({
+            "line_points_per_cycle": line_usage["accepted"] / line_periods,
+            "tap_points_per_cycle": tap_usage["accepted"] / tap_periods,
+            "line_cpu_s": line_usage["seconds"],
+            "tap_cpu_s": tap_usage["seconds"],
+        })
     except (records.RecordError, ValueError) as error:
         print(f"kickback: {error}, no figures", file=sys.stderr)
         return 1

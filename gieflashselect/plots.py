@@ -136,7 +136,7 @@ def worst(scores):
 
 
 def kickback_record(path):
-    table = records.read_table(path / kickback.RECORD, ["time", "clk", "vsup", "vin", "linep", "linen"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
+    table = records.read_table(path / kickback.RECORD, ["time", "clk", "vsup", "vin"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
     edges, windows = kickback.blocks(table)
     return table, edges, [window[:2] for window in windows]
 
@@ -214,18 +214,11 @@ def plot_kickback(runs, out):
         window = (time >= edges[first]) & (time <= edges[last])
         taps[corner] = (time[window] - edges[first], tap_waves[:, window] - quiet[:, None])
 
-        # signal lines, 60 firing
-        common = (table["linep"] + table["linen"]) / 2
-        kicks = [kickback.line_kick(time, table["linep"], table["linen"], edges, *window)[0] for window in windows]
-        first, last = windows[worst(kicks)]
-        kick_time, kick = cycle_deviation(time, common, edges, first, last)
-        sixty = (kick_time - edges[first], kick)
-
         # signal lines, 15 firing
         fifteen = records.read_table(path / kickback.LINES, ["time", "clk", "vsup", "linep", "linen"])
         edges, (first, last, _) = kickback.line_cycles(fifteen)
         kick_time, kick = cycle_deviation(fifteen["time"], (fifteen["linep"] + fifteen["linen"]) / 2, edges, first, last)
-        lines[corner] = (sixty, (kick_time - edges[first], kick))
+        lines[corner] = (kick_time - edges[first], kick)
 
     written = []
     palette = colormaps["viridis"]
@@ -246,16 +239,13 @@ def plot_kickback(runs, out):
         written.append(out / f"kickback_taps_{corner}.png")
         save(fig, written[-1])
 
-    fig, axes = figure(ncols=2, sharex=True)
-    for ax, which, title in zip(axes, (0, 1), ("60 slices firing", "15 slices firing")):
-        for corner, pair in lines.items():
-            time, kick = pair[which]
-            ax.plot(1e9 * time, 1e3 * kick, color=COLOURS[corner], linewidth=0.9, label=corner)
-        ax.set_xlabel("time after clock edge (ns)")
-        ax.set_title(title, fontsize="medium")
-        ax.grid(alpha=0.3)
-    axes[0].set_ylabel("line common-mode kick (mV)")
-    axes[0].legend(loc="upper right")
+    fig, ax = figure()
+    for corner, (time, kick) in lines.items():
+        ax.plot(1e9 * time, 1e3 * kick, color=COLOURS[corner], linewidth=0.9, label=corner)
+    ax.set_xlabel("time after clock edge (ns)")
+    ax.set_ylabel("line common-mode kick, 15 slices firing (mV)")
+    ax.grid(alpha=0.3)
+    ax.legend(loc="upper right")
     written.append(out / "kickback_lines.png")
     save(fig, written[-1])
     return written

@@ -6,6 +6,7 @@ from gieflashselect import TAPS, kickback, records
 PERIOD = 2e-9
 TAU = 5e-9
 BLOCK = int(np.ceil(kickback.SETTLING * TAU / PERIOD)) + kickback.MEASURED + 1
+LINE_BLOCK = kickback.LINE_LEAD + kickback.MEASURED
 
 
 def clock(time, vdd=1.2, period=PERIOD):
@@ -29,12 +30,10 @@ def synthetic(peaks, residuals, block=BLOCK, scale=(1.0, 1.0), period=PERIOD, vd
         rate = np.log(peaks[tap] / residuals[tap]) / period
         kick = np.where(started, factor * peaks[tap] * np.exp(-rate * phase), 0.0)
         table[f"tap{tap + 1}"] = quiet[tap] + kick
-    table["linep"] = np.full_like(time, 0.6)
-    table["linen"] = np.full_like(time, 0.6)
     return table
 
 
-def lines(common, difference, cycles=BLOCK, period=PERIOD, vdd=1.2):
+def lines(common, difference, cycles=LINE_BLOCK, period=PERIOD, vdd=1.2):
     """Signal lines kicked 0.3 ns after each edge by a pulse of the given common-mode and
     differential heights, one pair of heights a cycle, with the lines 10 mV apart."""
     step = period / 400
@@ -114,7 +113,8 @@ def test_known_peak_and_residual():
     assert result["peak_tap"] == 5
     assert result["residual_mv"] == pytest.approx(0.4, rel=0.05)
     assert result["residual_tap"] == 10
-    assert result["settling_taus_60"] >= kickback.SETTLING
+    assert result["settling_taus_first"] == pytest.approx((BLOCK - kickback.MEASURED) * PERIOD / TAU, rel=1e-6)
+    assert result["settling_taus_second"] == pytest.approx(((BLOCK - kickback.MEASURED - 0.05) * PERIOD - 25e-12) / TAU, rel=1e-3)
 
 
 def test_worst_tap_in_either_order():
@@ -179,21 +179,31 @@ def test_missing_tap_fails():
 
 
 def test_line_kick_known_heights():
-    count = BLOCK + 1
+    count = LINE_BLOCK + 1
     result = kickback.line_figures(lines(np.full(count, 3e-3), np.full(count, 0.5e-3)), TAU)
     assert result["line_cm_15_mv"] == pytest.approx(3.0, rel=0.02)
     assert result["line_dm_15_mv"] == pytest.approx(0.5, rel=0.05)
 
 
+def test_line_block_length():
+    count = LINE_BLOCK + 1
+    result = kickback.line_figures(lines(np.full(count, 3e-3), np.zeros(count)), TAU)
+    assert result["line_cycles"] == LINE_BLOCK
+    assert result["line_taus"] == pytest.approx(LINE_BLOCK * PERIOD / TAU, rel=1e-6)
+    longer = kickback.line_figures(lines(np.full(count + 3, 3e-3), np.zeros(count + 3), cycles=LINE_BLOCK + 3), 2 * TAU)
+    assert longer["line_cycles"] == LINE_BLOCK + 3
+    assert longer["line_taus"] == pytest.approx((LINE_BLOCK + 3) * PERIOD / (2 * TAU), rel=1e-6)
+
+
 def test_line_kick_common_mode_is_not_differential():
-    count = BLOCK + 1
+    count = LINE_BLOCK + 1
     result = kickback.line_figures(lines(np.full(count, -2e-3), np.zeros(count)), TAU)
     assert result["line_cm_15_mv"] == pytest.approx(2.0, rel=0.02)
     assert result["line_dm_15_mv"] < 0.05
 
 
 def test_line_kick_worst_cycle_in_either_order():
-    count = BLOCK + 1
+    count = LINE_BLOCK + 1
     common = np.full(count, 1e-3)
     common[-3], common[-2] = 2e-3, 4e-3
     assert kickback.line_figures(lines(common, np.zeros(count)), TAU)["line_cm_15_mv"] == pytest.approx(4.0, rel=0.02)
@@ -202,21 +212,55 @@ def test_line_kick_worst_cycle_in_either_order():
 
 
 def test_line_kick_before_the_measured_cycles_is_not_counted():
-    count = BLOCK + 1
+    count = LINE_BLOCK + 1
     common = np.full(count, 1e-3)
-    common[BLOCK - kickback.MEASURED - 1] = 5e-3
+    common[LINE_BLOCK - kickback.MEASURED - 1] = 5e-3
     assert kickback.line_figures(lines(common, np.zeros(count)), TAU)["line_cm_15_mv"] == pytest.approx(1.0, rel=0.02)
 
 
-def test_line_run_shorter_than_three_time_constants_fails():
-    count = BLOCK + 1
+def test_line_block_shorter_than_its_lead_fails():
+    count = LINE_BLOCK + 1
+    kickback.line_figures(lines(np.full(count, 1e-3), np.zeros(count)), TAU)
     with pytest.raises(records.RecordError):
-        kickback.line_figures(lines(np.full(count, 1e-3), np.zeros(count), cycles=BLOCK - 2), TAU)
+        kickback.line_figures(lines(np.full(count, 1e-3), np.zeros(count), cycles=LINE_BLOCK - 1), TAU)
+
+
+def test_line_block_needs_no_ladder_settling():
+    count = LINE_BLOCK + 1
+    result = kickback.line_figures(lines(np.full(count, 1e-3), np.zeros(count)), 50e-9)
+    assert result["line_taus"] < 1
 
 
 def test_line_kick_short_record_fails():
     with pytest.raises(records.RecordError):
         kickback.line_figures(lines(np.full(6, 1e-3), np.zeros(6), cycles=3), TAU)
+
+
+def usage_text(iterations=52000, accepted=12000, rejected=4100, seconds=1500.25):
+    return (f"Transient iterations = {iterations}\n\nAccepted timepoints = {accepted}\n\n"
+            f"Rejected timepoints = {rejected}\n\nTransient analysis time = {seconds}\n")
+
+
+def test_usage_known_counts(tmp_path):
+    path = tmp_path / "usage.txt"
+    path.write_text(usage_text())
+    assert kickback.usage(path) == {"iterations": 52000, "accepted": 12000, "rejected": 4100, "seconds": 1500.25}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    usage_text().replace("Accepted timepoints = 12000\n", ""),
+    usage_text(accepted="12x00"),
+    usage_text() + "Transient analysis time\n",
+    usage_text(accepted=0),
+])
+def test_usage_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "usage.txt"
+    path.write_text(text)
+    with pytest.raises(records.RecordError):
+        kickback.usage(path)
+    with pytest.raises(records.RecordError):
+        kickback.usage(tmp_path / "none.txt")
 
 
 def write(path, table):
@@ -228,7 +272,9 @@ def write(path, table):
 def records_of_a_run(folder, tau=50e-9, ladder_record=True):
     block = int(np.ceil(kickback.SETTLING * tau / PERIOD)) + kickback.MEASURED + 1
     write(folder / kickback.RECORD, synthetic(np.full(TAPS, 1e-3), np.full(TAPS, 0.1e-3), block=block))
-    write(folder / kickback.LINES, lines(np.full(block + 1, 2e-3), np.zeros(block + 1), cycles=block))
+    write(folder / kickback.LINES, lines(np.full(LINE_BLOCK + 1, 2e-3), np.zeros(LINE_BLOCK + 1)))
+    (folder / kickback.LINE_USAGE).write_text(usage_text(accepted=1980, seconds=180.5))
+    (folder / kickback.TAP_USAGE).write_text(usage_text(accepted=80 * (2 * block + 0.5), seconds=1300))
     if ladder_record:
         time, wave = ladder(tau)
         write(folder / kickback.LADDER, {"time": time, "tap": wave})
@@ -240,16 +286,32 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     block = records_of_a_run(tmp_path)
     assert kickback.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["cycles"]) == pytest.approx(3 * block + 1, abs=0.01)
+    assert float(printed["cycles"]) == pytest.approx(LINE_BLOCK + 0.5 + 2 * block + 0.5, abs=0.01)
     assert float(printed["ladder_tau_ns"]) == pytest.approx(50, rel=0.003)
     assert float(printed["line_cm_15_mv"]) == pytest.approx(2.0, rel=0.02)
+    assert float(printed["line_cycles"]) == LINE_BLOCK
+    assert float(printed["line_taus"]) == pytest.approx(LINE_BLOCK * PERIOD / 50e-9, rel=0.003)
     assert float(printed["peak_mv"]) == pytest.approx(1.0, rel=0.02)
-    assert float(printed["settling_taus_15"]) >= kickback.SETTLING
+    assert float(printed["settling_taus_first"]) >= kickback.SETTLING
+    assert float(printed["settling_taus_second"]) >= kickback.SETTLING
+    assert float(printed["line_points_per_cycle"]) == pytest.approx(1980 / (LINE_BLOCK + 0.5), rel=1e-3)
+    assert float(printed["tap_points_per_cycle"]) == pytest.approx(80, rel=1e-3)
+    assert float(printed["line_cpu_s"]) == pytest.approx(180.5)
+    assert float(printed["tap_cpu_s"]) == pytest.approx(1300)
+    assert not any(name.startswith("line_cm_60") or name.startswith("line_dm_60") for name in printed)
 
 
 def test_main_without_the_ladder_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     records_of_a_run(tmp_path, ladder_record=False)
+    assert kickback.main() != 0
+
+
+@pytest.mark.parametrize("name", [kickback.LINE_USAGE, kickback.TAP_USAGE, kickback.LINES])
+def test_main_without_a_record_of_a_run_fails(tmp_path, monkeypatch, name):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    records_of_a_run(tmp_path)
+    (tmp_path / name).unlink()
     assert kickback.main() != 0
 
 
@@ -259,6 +321,13 @@ def test_main_with_a_garbled_record_fails(tmp_path, monkeypatch):
     text = (tmp_path / kickback.RECORD).read_text().splitlines()
     text[5] = text[5].replace("e", "x", 1)
     (tmp_path / kickback.RECORD).write_text("\n".join(text) + "\n")
+    assert kickback.main() != 0
+
+
+def test_main_with_a_short_line_block_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    records_of_a_run(tmp_path)
+    write(tmp_path / kickback.LINES, lines(np.full(LINE_BLOCK, 2e-3), np.zeros(LINE_BLOCK), cycles=LINE_BLOCK - 1))
     assert kickback.main() != 0
 
 

@@ -127,3 +127,32 @@ def test_ramp_and_model_plots_are_written(tmp_path):
     for name in written:
         assert png_size(out / name) == (640, 400)
         assert (out / name).stat().st_size < 100_000
+
+
+def write_kickback(runs, corners=plots.CORNERS):
+    from test_kickback import records_of_a_run
+
+    for corner in corners:
+        path = runs / "kickback" / corner
+        path.mkdir(parents=True)
+        records_of_a_run(path)
+
+
+def test_kickback_plots_are_written(tmp_path):
+    runs, out = tmp_path / "spec", tmp_path / "doc"
+    write_kickback(runs)
+    assert plots.main(["--runs", str(runs), "--out", str(out), "kickback"]) == 0
+    written = sorted(path.name for path in out.glob("*.png"))
+    assert written == ["kickback_lines.png", "kickback_taps_fast.png", "kickback_taps_slow.png", "kickback_taps_tt.png"]
+    for name in written:
+        assert png_size(out / name) == (640, 400)
+
+
+@pytest.mark.parametrize("name", [kickback.LINES, kickback.RECORD])
+def test_kickback_plot_without_a_record_fails(tmp_path, capsys, name):
+    runs, out = tmp_path / "spec", tmp_path / "doc"
+    write_kickback(runs)
+    (runs / "kickback" / "slow" / name).unlink()
+    assert plots.main(["--runs", str(runs), "--out", str(out), "kickback"]) == 1
+    assert "not drawn" in capsys.readouterr().err
+    assert not list(out.glob("*.png"))
