@@ -26,6 +26,7 @@ set num_threads=1
 set xtrtol=7
 save clk vinp vinn vdd code0 code1 code2 code3 code4 code5
 run
+rusage trantime > usage.txt
 let vin = v(vinp) - v(vinn)
 let vsup = v(vdd)
 set wr_singlescale

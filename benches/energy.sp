@@ -86,6 +86,8 @@ alterparam vcm = $&common
 destroy op1
 reset
 run
+rusage trantime > usage.txt
+echo "cycles = 8.2"
 
 let vsup = v(vdd)
 let i_slice_enabled = i(vsupply_enabled)

@@ -57,6 +57,7 @@ while steps_done lt 11
   end
   reset
   run
+  rusage trantime >> usage.txt
   let index = 0
   let last = length(time) - 1
   foreach copy 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40
@@ -75,6 +76,10 @@ while steps_done lt 11
   let const.low = (1 - decided) * test + decided * low
   let const.steps_done = steps_done + 1
 end
+
+* clock cycles simulated, the 40 copies at once
+let simulated = steps_done * 1.2
+echo "cycles = $&simulated"
 
 * probe table, one row a probe
 setplot new

@@ -22,6 +22,8 @@ vinn vinn_source 0 sin({vincm} -0.125 {fin} 0 0 0)
 set num_threads=1
 save vdd vsupply#branch
 run
+rusage trantime > usage.txt
+echo "cycles = 24.25"
 let supply_mw = -1e3 * vsupply#branch * v(vdd)
 meas tran analog_mw avg supply_mw from=$&window_start to=$&window_stop
 if analog_mw <= 0

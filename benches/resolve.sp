@@ -75,6 +75,7 @@ let probe_q = vector(36)
 let probe_decision = vector(36)
 let probe_vsup = vector(36)
 
+let runs = 0
 foreach tap 8 1 15
   let const.threshold = ($tap - 8) * lsb
   alterparam threshold = $&threshold
@@ -97,6 +98,7 @@ foreach tap 8 1 15
     alterparam after = $&test
     reset
     run
+    rusage trantime >> usage.txt
     let last = length(v(q)) - 1
     let decision = v(q)[last] gt half
     let const.probe_tap[row] = $tap
@@ -113,6 +115,7 @@ foreach tap 8 1 15
       end
     end
     destroy all
+    let const.runs = const.runs + 1
     let const.steps_done = steps_done + 1
     let const.row = row + 1
   end
@@ -126,6 +129,7 @@ foreach tap 8 1 15
     alterparam after = $&after
     reset
     run
+    rusage trantime >> usage.txt
     let vin = v(inp) - v(inn)
     let clkc = v(xslice.clkc)
     let outp = v(xslice.outp)
@@ -133,8 +137,13 @@ foreach tap 8 1 15
     let vsup = v(vdd)
     wrdata resolve_tap{$tap}_q{$digit}.txt clk clkc outp outn q vin vsup
     destroy all
+    let const.runs = const.runs + 1
   end
 end
+
+* clock cycles simulated
+let simulated = const.runs * 3.1
+echo "cycles = $&simulated"
 
 * probe table, one row a probe
 setplot new

@@ -139,3 +139,68 @@ Cases of the second review
    * - 2
      - The yield model takes no follower gain, follower offset or replica offset, so a low gain or a follower mismatch lowers the real yield unseen.
      - Not built yet. The model must take the buffer's gain, signal-pair offset and replica offsets from a mismatch run of the whole buffer at each corner, and refer the comparator offset and noise to the ADC input. It stands on the pending list with the model.
+
+Review of the comparator's memory and of the CI budget
+------------------------------------------------------
+
+Findings F to J concern the extracted slice and the sign-off runs as they stood, and 15 to 19 the fixes planned for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F
+     - The latch's source nodes are reset by nothing. At the end of reset they sit at 0.64 V at slow, 0.88 V at tt and 1.08 V at fast and differ by 4.2, 2.0 and 1.2 mV with the sign of the last decision, so the decisions alternate with a constant overdrive and the slow ramp reverses.
+     - high
+     - An equaliser across the two source nodes in reset, strong at slow, and a memory row (trip point after a 1 less that after a 0, at most 0.5 mV in magnitude at every corner).
+     - Open. The memory is measured in Design failures (Search step against the comparator's memory): 31 to 35 mV at slow and 10 to 14 mV at 27 C. The comparator work that follows adds the short memory bench, its row comparator_memory and a planted fault that drops the equaliser, and reruns ramp_monotone and model_agreement at slow.
+   * - G
+     - CI took 96 minutes on 8 cores and about 35,700 s of CPU, against the 120 minutes past which a run does not land. The six ramp runs of 3,200 to 4,000 s set its length.
+     - high
+     - CI at most 45 minutes on 8 cores and 20,000 s of CPU, planned as a table of runs by cycles and measured cost a cycle, with the trip search on a short deck.
+     - The table of runs in the README (Verification) and the wall time of the clean-clone CI run named there. Each bench's time-out follows from its row.
+   * - H
+     - A search step's input might not be settled at slow, where the selected trip points moved by up to 27 mV from calibration.
+     - high
+     - Find what settles slowly at -40 C and hold each step until it is settled well under 0.5 mV.
+     - Design failures (Search step against the comparator's memory): the lines, taps and slice inputs are within 0.022 mV at the sampling instant after every step at slow, so a step needs one cycle. The move at slow is the comparator's memory (finding F), and ramp_drift and the selected error at slow stay open for the comparator work.
+   * - I
+     - With Debian's python3 first on PATH and an empty HOME, `make check` stopped at pip on 'externally-managed-environment'.
+     - low
+     - The Python packages go into a virtual environment under build/, and .ci/run installs python3-venv.
+     - The clean-clone CI run (empty HOME) and tests/test_make.py.
+   * - J
+     - `make convert` on a fresh clone stopped because the target did not draw the slice that the configuration names.
+     - medium
+     - Every target that simulates builds the slice's GDS, the decoder image and the environment first.
+     - tests/test_make.py (dry run of make on a copy of the tree without build/), and a `make convert` on a fresh clone with an empty HOME (ENOB 3.947 bit at tt, extracted slice).
+   * - 15
+     - A pull-up of the latch's source nodes to vdd moves more charge at every corner and raises the kick, at fast the tap peak from 2.0 to about 2.4 mV.
+     - high
+     - An equaliser, not a pull-up. A pull-up only if the kick rows hold at fast and slow.
+     - Open until the equaliser is built. Kickback at fast and slow (kickback_peak, line_kick) and the memory row will cover it.
+   * - 16
+     - At a copy drift of 2 mV sigma the 15 selected copies all stay within 4 mV only about half the time, so ramp_drift cannot hold.
+     - high
+     - No separate sigma row. ramp_drift and model_yield hold the drift; the latch and clocked NMOS are widened only for what remains after the memory and search fixes.
+     - Open. ramp_drift and model_yield (pending), and the offset bench's printed sigma, after the comparator work.
+   * - 17
+     - The CPU limits of the benches did not add up: a ramp run with its search on the whole circuit needs at least about 233 cycles, and the kickback bench about 45 cycles for each of three conditions.
+     - high
+     - A table of runs by cycles and measured cost a cycle, summing under 20,000 s, the longest run under about 2,000 s, time-outs from the table.
+     - The table of runs in the README (Verification), measured in the clean-clone CI run named there, and the cost bench (signoff/cost/cost.toml, `make cost`).
+   * - 18
+     - The convert bench fails an aperture outside 0 to 0.6 ns, and slow measures 0.58 ns, so a wider latch (0.68 ns) breaks the bound.
+     - medium
+     - The bound stays, because it catches a swapped edge. The aperture budget is 0.55 ns at slow, and a device added on the comparator clock is paid for by the clock driver.
+     - Convert at slow (aperture_ns). The slow figure, 0.581 ns, is above the 0.55 ns budget and within the 0.6 ns bound; the comparator work re-measures it.
+   * - 19
+     - A reduced-rate mode at a quarter of ibias would leave about 18 uA of ladder current uncorrected by the replicas and move the end taps by about 6.5 mV.
+     - medium
+     - The correction from a replica of the ladder resistance, and the mode with its own selection, ramp, drift, model and power rows.
+     - Not built. The mode is not part of this revision, and the end-tap crossing that the same correction answers is open in signoff/pending (crossing_end_tap).

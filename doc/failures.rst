@@ -156,6 +156,27 @@ Search step against the comparator's memory
 KLU stopped the ramp bench at its first operating point
    With ``.option klu`` (about 10% less time a cycle at slow), a trial run of the ramp bench stopped on a singular-matrix warning at a noise node (#noi) of the PSP devices in the first operating-point attempt, which ngspice then solves by gmin stepping as it does with the default solver. Fix: the bench let that warning alone through, and every other singular matrix still stopped the run. On the extracted slice the same first attempt names a latch node (xlatch_reset_pulse, xlatch_state of slice 0), and the clean-clone run of revision 895acd8 lost both ramp runs at tt on it. Fix: a singular matrix is let through wherever it stands only when the next line starts gmin stepping and the stepping completes (spice.Screen); any other stops the run.
 
+Operating point at -40 C found only by the transient fallback
+   With the trip search on the short deck, the whole circuit is loaded a second time at the corner. At slow seed 1 its first operating point found a singular matrix at xlatch_state of slice 0, every gmin and source stepping failed, and ngspice then solved it by its transient operating point ('Transient op finished successfully'). The bench stopped on the warning (ramp bench at slow on revision 5477770). Fix: spice.Screen lets the warning through when the search ends in any of ngspice's solutions (gmin stepping, source stepping or the transient operating point), and stops the run otherwise.
+
+Trip points of the whole circuit at a relative tolerance of 3e-4
+   The ramp bench searches every copy on the short deck and then bisects the 15 selected copies again on the whole circuit. At tt seed 1 the whole circuit at 3e-4 put the selected trip points 0.25 to 2.75 mV (mean 1.7 mV) below their calibration on the short deck (scratch run of the ramp bench on the short-deck search of revision 5477770), where the same conditions should give the same point, so ramp.drift_max_mv read 2.75 mV at tt against 1.25 mV when both were measured on the whole circuit. Scratch runs of copy 0 of taps 1, 5, 8 and 15 on the whole circuit (tt, seed 1, extracted slice), against the short deck at 3e-4:
+
+   ===================================  ===============  ===============  ===============  ===============
+   Whole circuit                        tap 1 (mV)       tap 5 (mV)       tap 8 (mV)       tap 15 (mV)
+   ===================================  ===============  ===============  ===============  ===============
+   1e-4                                 +0.75            -0.75            -0.25            -0.75
+   1.5e-4                               -0.25            -1.25            -0.75            -0.75
+   2e-4                                 -0.25            -1.25            -0.75            -1.25
+   3e-4                                 -1.25            -1.75            -1.25            -1.75
+   3e-4, trapezoidal integration        -1.25            +1.25            +0.25            -1.75
+   3e-4, chgtol 1e-15                   +1.25            -1.75            -0.75            -1.25
+   3e-4, maximum step 50 ps             -1.25            -1.25            -1.25            -2.25
+   3e-4, input 1 ns before the edge     -0.75            -0.75            -0.75            -1.25
+   ===================================  ===============  ===============  ===============  ===============
+
+   The short deck at 1e-4 gave -81.72, 6.39 and 204.68 mV at taps 5, 8 and 15, within 0.5 mV of the whole circuit at 1e-4, and moved by 0.34 mV on average and 0.51 mV at most from 1e-4 to 3e-4 (cost bench, tt). Only 1e-4 brings the whole circuit within the 0.5 mV resolution of the corner search, and it costs about 1.6 times the time a cycle (12.8 against 7.2 s on an idle machine), which would take a ramp run past 45 minutes. The whole circuit therefore stays at 3e-4, where the corner trip points and the ramp's codes share one tolerance, and the drift figure carries this bias. Open (cost bench row whole_tolerance, and ramp_drift).
+
 Decision read while the slice was still deciding
    At slow, q of some slices had not settled 1.25 ns after the edge in the first cycle, and the bench stopped. A slice that close to its trip point decides within the bisection's own resolution. Fix: such a decision is taken as it stands and counted (unsettled_reads).
 

@@ -109,6 +109,7 @@ def main():
         sampling, codes = decode(table, decoder_latency())
         result = figures(table["time"], table["vin"], sampling, codes)
         result["cycles"] = records.clock_periods(table)
+        result["cpu_s"] = records.usage_seconds(folder / "usage.txt")
     except (records.RecordError, ValueError) as error:
         print(f"convert: {error}, no figures", file=sys.stderr)
         return 1

@@ -49,6 +49,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         result = figures(trips(records.read_table(folder / RECORD, COLUMNS)))
+        result["cpu_s"] = records.usage_seconds(folder / "usage.txt")
     except (records.RecordError, ValueError) as error:
         print(f"offset: {error}, no figures", file=sys.stderr)
         return 1

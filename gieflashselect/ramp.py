@@ -21,10 +21,11 @@ COSIM_IMAGE = ROOT / "build" / "cosim" / "decoder_cosim.vvp"
 
 SEARCH_VDD = 1.2
 SEARCH_TEMP = 27.0
-# 1e-3 moved trip points by up to 7 mV against 3e-4 on the short deck, while 3e-4 and 1e-4 agree
-# within the bisection's resolution.  An option changed in a paused transient does not take
-# effect, so a tolerance would need a load of its own.
-RELTOL = 3e-4
+# the whole circuit at 3e-4 put trip points up to 2.5 mV below those at 1e-4 (1.8 mV on average),
+# while the short deck moved by at most one fine step; an option changed in a paused transient
+# does not take effect, so each deck is loaded at its own tolerance
+SHORT_RELTOL = 3e-4
+WHOLE_RELTOL = 1e-4
 
 # short deck
 SHORT_WARMUP = 2
@@ -701,8 +702,8 @@ def main():
     fclk, vincm = float(env["SIGNOFF_FCLK"]), float(env["SIGNOFF_VINCM"])
     latency = decoder_latency()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
-    short_deck = write_short_deck(folder, header, netlist, RELTOL)
-    convert_deck = write_deck(folder, header, netlist, "convert", RELTOL, decoder=True)
+    short_deck = write_short_deck(folder, header, netlist, SHORT_RELTOL)
+    convert_deck = write_deck(folder, header, netlist, "convert", WHOLE_RELTOL, decoder=True)
     short_cycles = SHORT_WARMUP + COARSE_STEPS * COPIES + MOST_FINE_GROUPS * 2 * FINE_STEPS * (FINE_EXTENSIONS + 1) + 2
     convert_cycles = CORNER_WARMUP + (TAPS + 1) * DRIFT_STEPS * (DRIFT_EXTENSIONS + 1) + 1 + RAMP_SAMPLES + latency + 4
     saved = [f"q{index}" for index in range(SLICES)] + ["vdd"]

@@ -103,3 +103,28 @@ def clock_periods(table):
     if edges.size < 2:
         raise RecordError("fewer than two clock edges")
     return float((time[-1] - time[0]) / np.median(np.diff(edges)))
+
+
+USAGE_LABELS = ("Transient analysis time", "Total analysis time (seconds)")
+
+
+def usage_seconds(path):
+    """CPU seconds that a deck wrote to its rusage file, summed over its lines: `rusage trantime`
+    after each transient, or `rusage totaltime` once for every analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: no such record")
+    seconds = []
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        words = line.split("=")
+        if len(words) != 2 or words[0].strip() not in USAGE_LABELS:
+            raise RecordError(f"{path}: unread line {line!r}")
+        try:
+            seconds.append(float(words[1]))
+        except ValueError:
+            raise RecordError(f"{path}: {words[1].strip()!r} is not a number") from None
+    if not seconds or min(seconds) < 0:
+        raise RecordError(f"{path}: no analysis time")
+    return float(sum(seconds))

@@ -89,6 +89,7 @@ def main():
         probes = records.read_table(folder / PROBES, PROBE_COLUMNS)
         runs = {(tap, digit): records.read_table(folder / run_name(tap, digit), RUN_COLUMNS) for tap in SEARCHED for digit in (1, 0)}
         result = figures(probes, runs)
+        result["cpu_s"] = records.usage_seconds(folder / "usage.txt")
     except (records.RecordError, ValueError) as error:
         print(f"resolve: {error}, no figures", file=sys.stderr)
         return 1

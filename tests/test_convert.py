@@ -123,10 +123,14 @@ def test_main_prints_its_cycles(tmp_path, monkeypatch, capsys):
     rows = np.column_stack([table[name] for name in names])
     (tmp_path / convert.RECORD).write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    # the deck's rusage record is needed too
+    assert convert.main() != 0
+    (tmp_path / "usage.txt").write_text("Transient analysis time = 812.5\n")
     assert convert.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["cycles"]) == pytest.approx(convert.WARMUP + convert.SAMPLES + latency + 4, abs=0.05)
     assert float(printed["aperture_ns"]) == pytest.approx(0.3, abs=0.02)
+    assert float(printed["cpu_s"]) == 812.5
 
 
 def test_main_without_record_fails(tmp_path, monkeypatch):

@@ -80,3 +80,25 @@ def test_clock_periods_known_count():
     table["vsup"] = np.full_like(time, 3.0)
     with pytest.raises(records.RecordError):
         records.clock_periods(table)
+
+
+def test_usage_seconds_adds_every_transient(tmp_path):
+    path = tmp_path / "usage.txt"
+    path.write_text("Transient analysis time = 1.5\n\nTransient analysis time = 2.25\n")
+    assert records.usage_seconds(path) == 3.75
+    path.write_text("Total analysis time (seconds) = 0.5\n")
+    assert records.usage_seconds(path) == 0.5
+
+
+@pytest.mark.parametrize("text", ["", "Transient analysis time = fast\n", "Transient iterations = 12\n",
+                                  "Transient analysis time = -1\n"])
+def test_usage_seconds_garbled_fails(tmp_path, text):
+    path = tmp_path / "usage.txt"
+    path.write_text(text)
+    with pytest.raises(records.RecordError):
+        records.usage_seconds(path)
+
+
+def test_usage_seconds_missing_fails(tmp_path):
+    with pytest.raises(records.RecordError):
+        records.usage_seconds(tmp_path / "usage.txt")
