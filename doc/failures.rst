@@ -175,7 +175,16 @@ Trip points of the whole circuit at a relative tolerance of 3e-4
    3e-4, input 1 ns before the edge     -0.75            -0.75            -0.75            -1.25
    ===================================  ===============  ===============  ===============  ===============
 
-   The short deck at 1e-4 gave -81.72, 6.39 and 204.68 mV at taps 5, 8 and 15, within 0.5 mV of the whole circuit at 1e-4, and moved by 0.34 mV on average and 0.51 mV at most from 1e-4 to 3e-4 (cost bench, tt). Only 1e-4 brings the whole circuit within the 0.5 mV resolution of the corner search, and it costs about 1.6 times the time a cycle (12.8 against 7.2 s on an idle machine), which would take a ramp run past 45 minutes. The whole circuit therefore stays at 3e-4, where the corner trip points and the ramp's codes share one tolerance, and the drift figure carries this bias. Open (cost bench row whole_tolerance, and ramp_drift).
+   The short deck at 1e-4 gave -81.72, 6.39 and 204.68 mV at taps 5, 8 and 15, within 0.5 mV of the whole circuit at 1e-4. The cost bench (copy 0 of every tap on the short deck, copy 0 of taps 1, 5, 8, 11 and 15 on the whole circuit, each at the corner's own supply and temperature) measured these moves from 1e-4 to 3e-4:
+
+   ==============================  ====================  ====================
+   Deck                            tt, mean / most (mV)  slow, mean / most (mV)
+   ==============================  ====================  ====================
+   short deck                      +0.34 / 0.51          -2.63 / 3.59
+   whole circuit                   -1.8 / 2.5            -3.2 / 4.0
+   ==============================  ====================  ====================
+
+   The whole circuit at 3e-4 also made the ramp's codes: a scratch run of the ramp bench at tt with the whole circuit at 1e-4 (both seeds) gave no reversal, 100% model agreement and a drift of 0.75 mV, where 3e-4 had given 1 reversal, 98% and 2.75 mV at seed 1. Fix: both decks run at 1e-4, because only 1e-4 keeps a trip point within the 0.5 mV step of the searches, and the search conditions on the slow process (1.2 V and 27 C) were not measured apart. A cycle then costs about 1.5 times as much (607 against 409 Newton iterations at tt, cost bench), and a ramp run about 2,800 to 3,000 s of CPU with the machine loaded, which takes it past the 45 minutes planned for a run (Simulation time, Ramp run past 45 minutes at 1e-4).
 
 Decision read while the slice was still deciding
    At slow, q of some slices had not settled 1.25 ns after the edge in the first cycle, and the bench stopped. A slice that close to its trip point decides within the bisection's own resolution. Fix: such a decision is taken as it stands and counted (unsettled_reads).

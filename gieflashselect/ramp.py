@@ -21,10 +21,10 @@ COSIM_IMAGE = ROOT / "build" / "cosim" / "decoder_cosim.vvp"
 
 SEARCH_VDD = 1.2
 SEARCH_TEMP = 27.0
-# the whole circuit at 3e-4 put trip points up to 2.5 mV below those at 1e-4 (1.8 mV on average),
-# while the short deck moved by at most one fine step; an option changed in a paused transient
-# does not take effect, so each deck is loaded at its own tolerance
-SHORT_RELTOL = 3e-4
+# at 3e-4 the whole circuit put trip points up to 2.5 mV (tt) and 4 mV (slow) below those at
+# 1e-4, and the short deck up to 3.6 mV at slow; an option changed in a paused transient does
+# not take effect, so a tolerance is set by the deck
+SHORT_RELTOL = 1e-4
 WHOLE_RELTOL = 1e-4
 
 # short deck
