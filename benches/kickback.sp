@@ -14,6 +14,11 @@ kickback: ladder time constant, signal lines with 15 slices firing, then ladder 
 .csparam measured=4
 .csparam line_block=16
 
+* At 3e-4 the tap figures agree with 1e-4 within their rows' resolution (0.05 mV peak, 0.01 mV
+* residual) only at tt. At slow and fast the peak reads 0.08 and 0.14 mV low, so the tap blocks
+* keep 1e-4 at any supply but the typical 1.2 V.
+.csparam tap_reltol={abs(vdd-1.2) < 0.01 ? 3e-4 : 1e-4}
+
 * +0.25 LSB for a block of cycles, then +3.75 LSB for another
 vinp vinp_source 0 pwl(0 {vincm+0.25*31.25m} {(block+0.3)/fclk} {vincm+0.25*31.25m} {(block+0.3)/fclk+50p} {vincm+3.75*31.25m})
 vinn vinn_source 0 pwl(0 {vincm-0.25*31.25m} {(block+0.3)/fclk} {vincm-0.25*31.25m} {(block+0.3)/fclk+50p} {vincm-3.75*31.25m})
@@ -70,10 +75,11 @@ alterparam en_copy2 = 1
 alterparam en_copy3 = 1
 reset
 
-* The taps' figures agree at 3e-4 and 1e-4, the signal lines' do not, so the lines are left out
-* of this run. A reset brings back the netlist's tolerance and a paused transient ignores a new
-* one, so the option goes between the reset and the tran.
-option reltol=3e-4
+* The signal lines are left out of this run, because their kick moves at 3e-4. A reset brings back
+* the netlist's tolerance and a paused transient ignores a new one, so the option goes between
+* the reset and the tran.
+option reltol=$&tap_reltol
+echo tap_reltol = $&tap_reltol
 save clk vdd vinp vinn xcore.t1 xcore.t2 xcore.t3 xcore.t4 xcore.t5 xcore.t6 xcore.t7 xcore.t8
 + xcore.t9 xcore.t10 xcore.t11 xcore.t12 xcore.t13 xcore.t14 xcore.t15
 tran 100p $long_stop

@@ -45,7 +45,7 @@ The plan was reviewed before design work by working concrete cases through it. E
    * - 7
      - With a 30 ns slowest ladder mode, a kickback bench that measures a few cycles after the operating point misses the steady shift of the taps.
      - medium
-     - The kickback bench measures the ladder's slowest time constant at its own corner (about 51 ns at tt, 60 ns at slow and 43 ns at fast with the 3 pF taps) and holds each of its three conditions for three of them before the last four cycles, which it judges.
+     - The kickback bench measures the ladder's slowest time constant at its own corner (about 51 ns at tt, 60 ns at slow and 43 ns at fast with the 3 pF taps) and holds each of its two tap conditions for three of them before the last four cycles, which it judges. A tap block is 82 cycles long at tt, 96 at slow and 70 at fast. The signal lines settle within a cycle, so the 15-firing block that judges them runs 12 cycles before its four measured ones, 16 in all.
      - Kickback bench (kickback_peak, kickback_settled).
    * - 8
      - The ramp bench's search, selection and conversion cost more CPU time than the tool allows a run.
@@ -71,7 +71,7 @@ Findings A to E concern the first cut as simulated, and 9 to 14 the plan as chan
      - The comparators kick voutp and voutn in common mode (7 mV with 15 slices firing at tt in the first cut), while the taps on their capacitors barely move, so the signal and reference pairs regenerate at different common modes and trip points away from the centre tap move with the kick.
      - high
      - Signal followers four times wider at four times the current, which halves the kick. Changes inside the comparator that slowed the pair drains cut the kick further but raised the offset past its limit (Design failures, section Common-mode kick on the signal lines). Not met.
-     - Kickback bench, row line_kick (line_cm_15_mv at every corner, at most 2 mV), open on the pending list with its attempts. The 60-firing kick is printed as line_cm_60_mv.
+     - Kickback bench, row line_kick (line_cm_15_mv at every corner, at most 2 mV), open on the pending list with its attempts. The 60-firing kick on the lines is not measured, because the tap blocks that fire all 60 run at a relative tolerance of 3e-4, too coarse for it (Design failures, section Kickback tap blocks at 3e-4).
    * - B
      - The convert bench took the ideal code at the clock pin, while the conversion samples later (0.4 ns at slow in the first cut), so a correct conversion showed a 2-code error.
      - medium
