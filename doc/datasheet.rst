@@ -97,7 +97,7 @@ The corners of the sign-off runs are tt (tt devices, 1.2 V, 27 C), slow (ss, 1.0
 Electrical characteristics
 --------------------------
 
-Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. Every figure is from the clean-clone CI run of revision b3b86f7 (build/signoff/gieflashselect/spec of that clone), whose slice netlists were extracted from the drawn slice, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
+Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. Every figure is from the clean-clone CI run of revision b76c1cf (build/signoff/gieflashselect/spec of that clone), whose slice netlists were extracted from the drawn slice, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
 
 .. list-table::
    :header-rows: 1
@@ -132,35 +132,35 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - extracted
    * - Code reversals on the ramp
      - 0
-     - 1
-     - 30
+     - 0
+     - 31
      - 
      - 0 max
      - extracted
    * - Drift of a selected trip point to the corner
-     - 0.75
-     - 1.25
-     - 27.25
+     - 0.55
+     - 0.55
+     - 24.63
      - mV
      - 4 max
      - extracted
    * - Selected trip point from its threshold after calibration
-     - 11.28
-     - 11.28
-     - 15.74
+     - 10.45
+     - 12.04
+     - 14.54
      - mV
      - 
      - extracted
    * - Model codes equal to the ramp's
-     - 58
-     - 99
+     - 67
+     - 100
      - 100
      - %
      - 97 min
      - extracted and model
    * - Largest model code difference on the ramp
      - 0
-     - 1
+     - 0
      - 2
      - code
      - 1 max
@@ -174,20 +174,20 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - extracted
    * - Tap kick, 60 slices firing, peak
      - 0.75
-     - 1.28
+     - 1.24
      - 2.00
      - mV
      - 3 max
      - extracted
    * - Tap kick left at the next edge
-     - 0.074
-     - 0.074
+     - 0.069
+     - 0.077
      - 0.130
      - mV
      - 0.5 max
      - extracted
    * - Signal-line kick, 15 slices firing
-     - 2.47
+     - 2.46
      - 4.84
      - 7.57
      - mV
@@ -223,7 +223,7 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - schematic
    * - Analog power, tt, 500 MS/s
      - 
-     - 4.50
+     - 4.51
      - 
      - mW
      - 7.5 max
@@ -257,7 +257,7 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - 
      - model
 
-Rows that miss their limit are open and stand in signoff/pending with their reasons and attempts: the code reversals and the drift at slow, the drift at fast, the signal-line kick, the model's agreement with the ramp at slow and the model yield at slow. At slow a slice that decided 1 needs more overdrive on the next cycle, so on a rising ramp the code falls one or two below the model's on every other sample (ramp_slow.png), and the selected trip points move down by up to 27 mV from calibration.
+Rows that miss their limit are open and stand in signoff/pending with their reasons and attempts: the code reversals and the drift at slow, the drift at fast, the signal-line kick, the model's agreement with the ramp and its largest code difference at slow, and the model yield at slow. At slow a slice that decided 1 needs more overdrive on the next cycle, so on a rising ramp the code falls one or two below the model's on every other sample (ramp_slow.png), and the selected trip points move down by up to 25 mV from calibration.
 
 The transistor ENOB comes from 64 samples of a coherent full-scale sine of 7 periods (54.7 MHz), after 4 cycles of warm-up and before the decoder latency, 80.5 cycles in all. On 64 samples an ideal 4-bit quantizer reads within 0.09 bit of its ENOB on a long record at every phase and at offsets up to half an LSB, while 32 or 48 samples leave it 0.33 bit off, more than the 0.21 bit by which the slow corner clears 3.6 bit (ideal quantizer through the project's ENOB code, tests/test_convert.py). The fitted aperture delay is resolved to the width of the delays that give the lowest code error, 10 ps at tt, 40 ps at slow (0.561 to 0.601 ns) and 24 ps at fast (scratch runs of the convert bench on revision 0f44c52, extracted slice).
 
@@ -306,7 +306,7 @@ Calibration is done once, at power-up conditions (1.2 V and about 27 C), through
 3. Bisect the trip points of the enabled slices together, five steps within a bracket of 8 mV either side of each corrected value. A round has one cycle with the input below every bracket, then one cycle a slice with the input at its probe, in rising order, and q[s] is read just before the clock edge after its probe. A bracket is moved out up to three times when the trip point lies outside it. Where another copy of a tap is predicted within half a staircase step plus twice the spread of the correction of the best bisected one, it is bisected too (two such copies at most).
 4. At each tap k, enable the bisected copy whose trip point is nearest (k - 8) x 31.25 mV, and clear the other 45 en bits.
 
-The ramp bench runs this procedure on the whole circuit (gieflashselect/ramp.py) at each corner's process, then converts at the corner's supply and temperature with the chosen enables. The selection must be repeated when the supply or temperature of operation moves the trip points by more than the drift given above.
+The ramp bench (gieflashselect/ramp.py) does not run this procedure cycle for cycle. It measures the trip point of every copy at 1.2 V and 27 C on the corner's process on a short deck of the same netlist, in which each slice's input pair carries its own offset source in series with the signal lines. The four copy patterns (one slice a tap, as in a conversion) fire in turn, so 15 slices are bisected at once: five coarse steps of each pattern, then four fine steps of the two nearest candidates of each tap, each probe after a cycle below its bracket as in step 3. A load of the whole circuit at the corner then converts a 100-cycle ramp with the chosen enables and bisects the 15 selected trip points again, each in a bracket about the step at which the ramp first trips it. Both loads run at a relative tolerance of 1e-4 and are checked to draw the same mismatch. The selection must be repeated when the supply or temperature of operation moves the trip points by more than the drift given above.
 
 Power
 -----
@@ -370,7 +370,7 @@ The comparator noise is an estimate, because ngspice has no periodic noise analy
 Plots
 -----
 
-The plots are drawn by ``make plots RUNS=...`` from the run folders of the CI run named above (revision b3b86f7).
+The plots are drawn by ``make plots RUNS=...`` from the run folders of the CI run named above (revision b76c1cf).
 
 .. list-table::
    :header-rows: 1

@@ -98,7 +98,7 @@ Trip points beyond the staircase and the brackets
    The trip points shift by up to 16 mV between 60 and 15 slices firing (coarse_shift_max_mv, fast seed 1), more than the 4 mV widening and two 16 mV extensions of a bracket cover, so fast seed 2 stopped in its bisection. At slow, seed 2, slice 56 did not trip below the top of the staircase (+258 mV). Fix: the shift is fitted on the die itself (offset and slope over the tap), first on the end taps and then on every bisected copy, and the copies are ranked and their 16 mV brackets centred on the corrected coarse values, with up to three extensions. Every run of the six now finishes (ramp bench runs at each corner and seed, schematic).
 
 Timestep too small
-   With a relative tolerance of 1e-3, one tt run stopped with 'timestep too small' at cycle 287 and the slow run of seed 1 at 47 ns. A tolerance of 1e-4 avoids it in the other benches but costs about 1.6 times the time. ``option reltol`` given to a paused transient has no effect, so the bench loads the same netlist three times: the staircase at 1e-3, the calibration and the conversion at 3e-4. Each load is checked to draw the same mismatch. No run stops since.
+   With a relative tolerance of 1e-3, one tt run stopped with 'timestep too small' at cycle 287 and the slow run of seed 1 at 47 ns. A tolerance of 1e-4 avoids it in the other benches but costs about 1.6 times the time. ``option reltol`` given to a paused transient has no effect, so the bench loads the same netlist three times: the staircase at 1e-3, the calibration and the conversion at 3e-4. Each load is checked to draw the same mismatch. No run stops since. The staircase has since been replaced by the short deck, and both loads now run at 1e-4 (Trip points of the whole circuit at a relative tolerance of 3e-4).
 
 Decoder not restarted in a second transient
    ivlng runs its compiled decoder once in a process. A second transient, or a second circuit with d_cosim, is refused ('This VVP simulation has already run and can not be reused') and ngspice then hangs or counts nothing (tests/test_two_transients.py). The decoder therefore cannot be reset again in a second transient of one circuit. Fix: the search and calibration loads carry no decoder, and the conversion load carries it from its own first transient, with the decoder reset at its start.
@@ -200,6 +200,12 @@ Transient of the flash core six times slower than planned
 
 Kickback run near the default time limit
    The kickback bench (97 cycles, all 60 slices firing, relative tolerance 1e-4) took 24 to 28 minutes with the whole sign-off run on the machine, near the 30 minutes that a run gets by default. Fix: the bench is allowed 45 minutes. With the 3 pF taps it runs a 15-firing block and two 66-cycle 60-firing blocks, about 45 to 50 minutes of wall time alone, and is allowed 90.
+
+CI past 90 minutes
+   The clean-clone CI run of revision b3b86f7 took 1 h 36 min on eight cores and 35,723 s of CPU. The six ramp runs (352 to 454 cycles, 3,200 to 4,000 s each) set its length, because the trip search bisected every candidate on the whole circuit. Fix: every copy is searched on the short deck (38 cycles and more, the copies of a tap pattern at once), the ramp runs before the corner search and centres its brackets (65 to 73 corner cycles in place of up to 173 at slow), kickback counts its blocks from the ladder's measured time constant with a 16-cycle line block, convert and kickback use KLU, and power runs at 3e-4 with KLU. The table of runs is in the README (Verification).
+
+Ramp run past 45 minutes at 1e-4
+   With both decks at 1e-4 (Trip points of the whole circuit at a relative tolerance of 3e-4) a ramp run takes about 210 to 250 cycles at 11 to 13 s a cycle with eight runs on the machine, so it is given 80 minutes, and the kickback bench at slow and fast, whose tap blocks keep 1e-4, 70. Both are above the 45 minutes planned for a run, and CI is above its 45 minutes. Open: a cheaper cycle of the whole circuit, where 91% of the CPU is the evaluation of its 3,035 compiled devices at every Newton iteration (cost bench).
 
 Decks without a thread count
    The first decks did not set ``num_threads``, so the thread count of a run was left to the build. Fix: every deck sets ``num_threads=1``.

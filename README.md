@@ -61,45 +61,45 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-The core's figures below come from one `make check` of revision b3b86f7 on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only, 50 devices and 157 coupling capacitors, as in each run's cells.spice), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 36 min of wall time and 35,723 s of CPU on eight cores. The circuits and layout are those of revision 25bfa09, and every figure of the transistor rows equals that revision's.
+The core's figures below come from one `make check` of revision b76c1cf on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only, 50 devices and 157 coupling capacitors, as in each run's cells.spice), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 29 min of wall time on eight cores (Verification). The circuits and layout are those of revision 25bfa09. Against the run of revision b3b86f7 the convert, buffer, resolve, energy, offset and model figures are unchanged, the ramp figures moved with the ramp bench's new search and tolerance, and the kickback tap figures with the kickback's new blocks (the paragraph below the table).
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | convert_typical, convert_corners | convert.enob (bit) | 3.6 min | 3.95 | 3.81 | 3.90 |
 | convert_error | convert.max_error_codes | 1 max | 0 | 1 | 0 |
-| | convert.aperture_ns | 0 to 0.6 | 0.253 | 0.581 | 0.166 |
-| kickback_peak | kickback.peak_mv | 3 max | 1.28 | 0.75 | 2.00 |
-| kickback_settled | kickback.residual_mv | 0.5 max | 0.074 | 0.078 | 0.130 |
-| line_kick | kickback.line_cm_15_mv | 2 max | 4.84 (open) | 2.47 (open) | 7.57 (open) |
-| | kickback.line_cm_60_mv | | 19.2 | 9.54 | 30.0 |
-| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max | | 0.330 / 0.359 | |
-| gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max | | 0.187 / 0.184 | |
-| q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max | | 1.337 / 1.309 | |
-| disabled_energy | energy.disabled_pct | 5 max | | | 1.80 |
-| analog_power | power.analog_mw | 7.5 max | 4.50 | | |
-| comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 11.3 / 12.6 | | |
+|  | convert.aperture_ns | 0 to 0.6 | 0.253 | 0.581 | 0.166 |
+| kickback_peak | kickback.peak_mv | 3 max | 1.24 | 0.75 | 2.00 |
+| kickback_settled | kickback.residual_mv | 0.5 max | 0.077 | 0.069 | 0.130 |
+| line_kick | kickback.line_cm_15_mv | 2 max | 4.84 (open) | 2.46 (open) | 7.57 (open) |
+| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max |  | 0.330 / 0.359 |  |
+| gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max |  | 0.187 / 0.184 |  |
+| q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max |  | 1.337 / 1.308 |  |
+| disabled_energy | energy.disabled_pct | 5 max |  |  | 1.80 |
+| analog_power | power.analog_mw | 7.5 max | 4.51 |  |  |
+| comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 11.3 / 12.6 |  |  |
 | ramp_codes | ramp.codes_seen, seeds 1 / 2 | 16 min | 16 / 16 | 16 / 16 | 16 / 16 |
-| model_agreement | ramp.model_match_pct, seeds 1 / 2 | 97 min | 99 / 99 | 58 / 62 (open) | 99 / 100 |
-| model_code_difference | ramp.model_max_code_diff, seeds 1 / 2 | 1 max | 1 / 1 | 2 / 2 (open) | 1 / 0 |
+| model_agreement | ramp.model_match_pct, seeds 1 / 2 | 97 min | 100 / 100 | 67 / 70 (open) | 100 / 100 |
+| model_code_difference | ramp.model_max_code_diff, seeds 1 / 2 | 1 max | 0 / 0 | 2 / 1 (open) | 0 / 0 |
 | model_yield | model.yield_pct, seeds 1 / 2 | 90 min | 99.9 / 99.2 | 94.2 / 84.0 (open) | 99.8 / 99.6 |
 | nyquist_enob (stretch) | model.enob_nyquist_p10 (bit), seeds 1 / 2 | 3.5 min | 3.84 / 3.81 | 3.68 / 3.62 | 3.85 / 3.82 |
-| | model.inl_p90_lsb, seeds 1 / 2 | | 0.395 / 0.432 | 0.551 / 0.631 | 0.394 / 0.428 |
-| | model.cpu_s, seeds 1 / 2 | | 225 / 231 | 493 / 417 | 402 / 399 |
-| ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 1 / 0 (open) | 30 / 23 (open) | 0 / 0 |
-| ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 1.25 / 0.75 | 27.25 / 19.75 (open) | 6.25 / 4.75 (open) |
-| | ramp.selected_error_max_mv, seeds 1 / 2 | | 11.28 / 14.58 | 13.03 / 14.42 | 13.25 / 15.74 |
-| | ramp.cpu_s, seeds 1 / 2 | | 3,236 / 3,349 | 3,961 / 3,992 | 3,266 / 3,363 |
+|  | model.inl_p90_lsb, seeds 1 / 2 |  | 0.395 / 0.432 | 0.551 / 0.631 | 0.394 / 0.428 |
+|  | model.cpu_s, seeds 1 / 2 |  | 203 / 190 | 429 / 395 | 432 / 401 |
+| ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 0 / 0 | 31 / 24 (open) | 0 / 0 |
+| ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 0.55 / 0.59 | 24.63 / 16.38 (open) | 4.71 / 3.76 (open) |
+|  | ramp.selected_error_max_mv, seeds 1 / 2 |  | 12.04 / 10.45 | 11.53 / 14.54 | 11.47 / 10.50 |
+|  | ramp.cycles, seeds 1 / 2 |  | 213 / 221 | 245 / 237 | 213 / 221 |
+|  | ramp.cpu_s, seeds 1 / 2 |  | 2,966 / 3,104 | 3,321 / 3,125 | 2,911 / 2,976 |
 | buffer_end_tap | buffer.end_tap_error_mv | 0.5 max | 0.054 | 0.109 | 0.142 |
 | buffer_gain | buffer.gain | 0.95 min | 0.978 | 0.975 | 0.978 |
 | buffer_headroom | buffer.headroom_v | 0.2 min | 0.460 | 0.250 | 0.695 |
-| buffer_vgs | buffer.vgs_v | 0.53 max | | 0.487 | |
-| decoder_bench, decoder_vectors | decoder.failures, decoder.checked_vectors | 0 max, 10,000 min | 0, 13,037 | | |
-| decoder_reset | decoder.unknown_outputs | 0 max | 0 | | |
-| decoder_route | flow.route_violations | 0 max | 0 | | |
-| decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.187, 0.121 | | |
-| decoder_power (stretch) | flow.power_mw | | 9.86 | | |
+| buffer_vgs | buffer.vgs_v | 0.53 max |  | 0.487 |  |
+| decoder_bench, decoder_vectors | decoder.failures, decoder.checked_vectors | 0 max, 10,000 min | 0, 13,037 |  |  |
+| decoder_reset | decoder.unknown_outputs | 0 max | 0 |  |  |
+| decoder_route | flow.route_violations | 0 max | 0 |  |  |
+| decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.187, 0.121 |  |  |
+| decoder_power (stretch) | flow.power_mw |  | 9.86 |  |  |
 
-The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 352 cycles at tt and 360 at fast, and 452 to 454 at slow, where the corner search extends its brackets 20 and 21 times.
+The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 213 to 221 cycles at tt and fast and 237 to 245 at slow (352 to 454 before), of which 38 to 62 are on the short deck. Against the CI run of revision b3b86f7, where the calibration and conversion ran on the whole circuit at a relative tolerance of 3e-4, the reversals at tt fell from 1 / 0 to 0 / 0, the model agreement rose from 99 / 99, 58 / 62 and 99 / 100 % to 100 / 100, 67 / 70 and 100 / 100 %, the largest model code difference went from 1 / 1, 2 / 2 and 1 / 0 to 0 / 0, 2 / 1 and 0 / 0, and the drift from 1.25 / 0.75, 27.25 / 19.75 and 6.25 / 4.75 mV to 0.55 / 0.59, 24.63 / 16.38 and 4.71 / 3.76 mV (tt, slow, fast). The kickback's tap figures moved from 1.28, 0.75 and 2.00 mV (peak) and 0.074, 0.078 and 0.130 mV (left at the edge) to 1.24, 0.75 and 2.00 mV and 0.077, 0.069 and 0.130 mV, because its tap blocks now hold three measured ladder time constants and run at 3e-4 at tt, which reads the peak 0.04 mV below 1e-4. kickback.line_cm_60_mv (19.2, 9.54 and 30.0 mV before) is no longer measured, because no row judges it and the tap blocks at 3e-4 read it 1.3 mV low at tt.
 
 The same benches on the schematic of the slice (clean-clone run of revision 1e4b420) gave 0 reversals at tt, 7 and 2 at slow, a drift of 0.75 / 0.25, 8.75 / 11.75 and 4.75 / 5.25 mV, an aperture of 0.500 ns at slow and a signal-line kick of 4.99, 2.78 and 7.61 mV. Extraction therefore costs 0.08 ns of aperture at slow, and at slow the ramp's decisions: the extracted runs count 209 and 221 decisions not settled 1.25 ns after the edge and 413 to 434 that change after it, and nearly every selected trip point moves down at the corner (Design failures, sections Reversals at slow and Drift above 4 mV).
 
@@ -112,7 +112,7 @@ The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone 
 | decision.delay_ns, tt / slow / fast | 0.240 / 0.337 / 0.296 (0.9 max) | `signoff run signoff/slice.toml`, revision 25bfa09 |
 | resolve trip point at tap 8, slow, -40 C | -0.02 mV | resolve bench, revision 25bfa09, extracted |
 
-The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision b3b86f7 on the extracted slice (`make plots RUNS=...`).
+The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision b76c1cf on the extracted slice (`make plots RUNS=...`).
 
 | Plot | Contents |
 |---|---|
@@ -131,6 +131,40 @@ The decoder rows come from its Icarus testbench and reset test (benches/decoder_
 Three planted faults of the core (tests/faults/) were caught in the run above: the unbalanced bottom replica by buffer_end_tap, the dropped carry by decoder_bench, and the comparator input devices at minimum length by comparator_offset, which also lowers the model yield at tt to 91.2% at seed 2 (scratch run of the model bench on the patched copy). The fourth, the narrow clock switch of the slice's layout, is caught by LVS in the slice's configuration, in the same run.
 
 The datasheet is doc/datasheet.rst.
+
+## Verification
+
+`make check` runs the pytest tests (tests/), then `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml). The core's runs below, with the cycles and CPU that each run printed, come from the clean-clone CI run of revision b76c1cf named under Results. A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice for resolve and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no CPU.
+
+| Bench | Runs | Cycles a run | CPU a cycle (s) | CPU a run (s) | CPU (s) | Time-out (min) |
+|---|---|---|---|---|---|---|
+| ramp | 6 | 213 to 245 | 13.2 to 14.0 | 2,911 to 3,321 | 18,403 | 80 |
+| kickback | 3 | 157 to 209 | 10.2 to 12.6 | 1,841 to 2,578 | 6,395 | 70 |
+| model | 6 | not counted |  | 190 to 432 | 2,050 | 20 |
+| convert | 3 | 80.5 | 15.1 to 17.1 | 1,216 to 1,375 | 3,937 | 30 |
+| power | 1 | 24.25 | 9.8 | 238 | 238 | 10 |
+| offset | 2 | 13.2 | 9.8 to 9.9 | 130 to 131 | 261 | 10 |
+| resolve | 2 | 130.2 | 0.46 to 0.49 | 60 to 64 | 123 | 10 |
+| energy | 1 | 8.2 | 2.1 | 17 | 17 | 10 |
+| buffer | 3 | no clock |  | not printed |  | 10 |
+| decoder | 1 | logic only |  | 55 | 55 | 10 |
+| flow | 1 | no simulation |  | 135 | 135 | 20 |
+
+The benches that print it took 31,614 s of CPU in all, and `make check` took 5,337 s (1 h 29 min) of wall time (32,285 s of user and 100 s of system time of CPU for .ci/run and its children, from its own `times`). The plan was at most 20,000 s and 45 minutes, with no run above about 2,000 s. The ramp and kickback rows miss it: both decks of the ramp bench and the kickback's tap blocks at slow and fast run at a relative tolerance of 1e-4, because 3e-4 moves trip points and tap peaks by more than the resolution of their rows (Design failures, sections Trip points of the whole circuit at a relative tolerance of 3e-4 and Ramp run past 45 minutes at 1e-4). Their time-outs, 80 and 70 minutes, follow from their rows. The runs start in an order of signoff's own, deck benches first, so the last ramp runs start after the kickback and convert runs have freed their workers.
+
+The cost of a cycle, from the cost bench (`make cost`, signoff/cost/cost.toml: 10 measured cycles of flash_core with the extracted slice after 4 of warm-up, the input stepping over full scale in 10 levels, seed 1, each run in its own load of the corner; the tt run on the working tree before revision 2dbb5e7, the slow run of revision 2dbb5e7), per cycle:
+
+| Load | Tolerance, solver | Slices firing | Newton iterations, tt / slow | Time points accepted, tt / slow | Rejected, tt / slow | CPU (s), tt / slow |
+|---|---|---|---|---|---|---|
+| r1e3_60 | 1e-3, KLU | 60 | 277 / 282 | 55.5 / 50.2 | 9.8 / 9.7 | 5.6 / 6.1 |
+| r3e4_15 | 3e-4, KLU | 15 | 409 / 382 | 81.5 / 73.6 | 26.7 / 24.1 | 9.4 / 8.1 |
+| r3e4_60 | 3e-4, KLU | 60 | 431 / 388 | 86.1 / 76.2 | 28.5 / 23.8 | 10.0 / 8.5 |
+| r3e4_15_saved | 3e-4, KLU, every node saved | 15 | 409 / 382 | 81.5 / 73.6 | 26.7 / 24.1 | 9.1 / 8.1 |
+| r3e4_15_decoder | 3e-4, KLU, decoder in d_cosim | 15 | 418 / 386 | 82.4 / 75.6 | 26.3 / 22.9 | 7.8 / 9.8 |
+| r1e4_15 | 1e-4, KLU | 15 | 608 / 548 | 121.4 / 106.0 | 46.3 / 40.5 | 13.6 / 12.5 |
+| r1e4_60_sparse | 1e-4, sparse solver | 60 | 634 / 553 | 127.8 / 109.9 | 48.4 / 41.0 | 14.5 / 17.0 |
+
+The matrix load, which evaluates the 3,035 compiled devices (PSP transistors and rppd resistors) at every Newton iteration, is 90 to 92% of a cycle's CPU with KLU and 82 to 85% with the sparse solver, so the CPU follows the iterations. The decoder and the saved vectors add no iteration. The CPU column moves by 20% and more with the load of the machine, and the iterations do not. From 1e-4 to 3e-4 the trip points of copy 0 moved by 0.51 mV at most at tt and 3.59 mV at slow on the short deck, and by 2.5 and 4.0 mV on the whole circuit (five taps), against the 0.5 mV step of the searches.
 
 ## Set-up and use
 
