@@ -9,7 +9,6 @@ and a line kick is taken against the line's own level just before each edge.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -191,17 +190,7 @@ def line_figures(table, tau):
 
 def usage(path):
     """Counts and seconds of one transient from the deck's rusage file."""
-    path = Path(path)
-    if not path.is_file():
-        raise records.RecordError(f"{path}: no such record")
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = re.fullmatch(r"\s*(.+?)\s*=\s*(\S+)\s*", line)
-        if not match:
-            raise records.RecordError(f"{path}: unread line {line!r}")
-        found[match.group(1)] = match.group(2)
+    found = dict(records.rusage_lines(path))
     counts = {}
     for key, name in USAGE.items():
         if name not in found:

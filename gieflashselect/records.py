@@ -1,6 +1,7 @@
 """Readers for the tables that the benches write with ngspice's wrdata."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -108,23 +109,33 @@ def clock_periods(table):
 USAGE_LABELS = ("Transient analysis time", "Total analysis time (seconds)")
 
 
-def usage_seconds(path):
-    """CPU seconds that a deck wrote to its rusage file, summed over its lines: `rusage trantime`
-    after each transient, or `rusage totaltime` once for every analysis."""
+def rusage_lines(path):
+    """(label, value) of every non-blank line of an ngspice rusage file, values as written."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: no such record")
-    seconds = []
+    lines = []
     for line in path.read_text().splitlines():
         if not line.strip():
             continue
-        words = line.split("=")
-        if len(words) != 2 or words[0].strip() not in USAGE_LABELS:
+        match = re.fullmatch(r"\s*(.+?)\s*=\s*(\S+)\s*", line)
+        if not match:
             raise RecordError(f"{path}: unread line {line!r}")
+        lines.append((match.group(1), match.group(2)))
+    return lines
+
+
+def usage_seconds(path):
+    """CPU seconds that a deck wrote to its rusage file, summed over its lines: `rusage trantime`
+    after each transient, or `rusage totaltime` once for every analysis."""
+    seconds = []
+    for label, value in rusage_lines(path):
+        if label not in USAGE_LABELS:
+            raise RecordError(f"{path}: unread line {label} = {value}")
         try:
-            seconds.append(float(words[1]))
+            seconds.append(float(value))
         except ValueError:
-            raise RecordError(f"{path}: {words[1].strip()!r} is not a number") from None
+            raise RecordError(f"{path}: {value!r} is not a number") from None
     if not seconds or min(seconds) < 0:
         raise RecordError(f"{path}: no analysis time")
     return float(sum(seconds))
