@@ -15,8 +15,8 @@ vinn vinn_source 0 sin({vincm} -0.125 {fin} 0 0 83)
 
 * KLU gives the same codes as the default solver at every corner. reltol stays at the
 * configuration's 1e-4, because 3e-4 moves six codes at tt and 1e-3 stops the slow corner
-* with 'timestep too small'.
-.option klu
+* with 'timestep too small'. Trapezoidal integration takes a quarter fewer newton iterations.
+.option klu method=trap
 
 * warm-up, 64 samples, decoder latency and margin
 .tran 100p {80.5/fclk}

@@ -71,7 +71,7 @@ Findings A to E concern the first cut as simulated, and 9 to 14 the plan as chan
      - The comparators kick voutp and voutn in common mode (7 mV with 15 slices firing at tt in the first cut), while the taps on their capacitors barely move, so the signal and reference pairs regenerate at different common modes and trip points away from the centre tap move with the kick.
      - high
      - Signal followers four times wider at four times the current, which halves the kick. Changes inside the comparator that slowed the pair drains cut the kick further but raised the offset past its limit (Design failures, section Common-mode kick on the signal lines). Not met.
-     - Kickback bench, row line_kick (line_cm_15_mv at every corner, at most 2 mV), open on the pending list with its attempts. The 60-firing kick on the lines is not measured, because the tap blocks that fire all 60 run at a relative tolerance of 3e-4, too coarse for it (Design failures, section Kickback tap blocks at 3e-4).
+     - Kickback bench, row line_kick (line_cm_15_mv at every corner, at most 2 mV), open on the pending list with its attempts. The 60-firing kick on the lines is printed again (kickback.line_cm_60_mv, no row), since the tap blocks run at trapezoidal 1e-4 at every corner (Design failures, section Kickback and conversion at trapezoidal 1e-4).
    * - B
      - The convert bench took the ideal code at the clock pin, while the conversion samples later (0.4 ns at slow in the first cut), so a correct conversion showed a 2-code error.
      - medium

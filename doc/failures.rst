@@ -205,7 +205,37 @@ CI past 90 minutes
    The clean-clone CI run of revision b3b86f7 took 1 h 36 min on eight cores and 35,723 s of CPU. The six ramp runs (352 to 454 cycles, 3,200 to 4,000 s each) set its length, because the trip search bisected every candidate on the whole circuit. Fix: every copy is searched on the short deck (38 cycles and more, the copies of a tap pattern at once), the ramp runs before the corner search and centres its brackets (65 to 73 corner cycles in place of up to 173 at slow), kickback counts its blocks from the ladder's measured time constant with a 16-cycle line block, convert and kickback use KLU, and power runs at 3e-4 with KLU. The table of runs is in the README (Verification).
 
 Ramp run past 45 minutes at 1e-4
-   With both decks at 1e-4 (Trip points of the whole circuit at a relative tolerance of 3e-4) a ramp run takes about 210 to 250 cycles at 11 to 13 s a cycle with eight runs on the machine, so it is given 80 minutes, and the kickback bench at slow and fast, whose tap blocks keep 1e-4, 70. Both are above the 45 minutes planned for a run, and CI is above its 45 minutes. Open: a cheaper cycle of the whole circuit, where 91% of the CPU is the evaluation of its 3,035 compiled devices at every Newton iteration (cost bench).
+   With both decks at 1e-4 (Trip points of the whole circuit at a relative tolerance of 3e-4) a ramp run takes about 210 to 250 cycles at 11 to 13 s a cycle with eight runs on the machine, so it is given 80 minutes, and the kickback bench at slow and fast, whose tap blocks kept 1e-4, 70. Both are above the 45 minutes planned for a run, and CI is above its 45 minutes. Open: a cheaper cycle of the whole circuit, where 91% of the CPU is the evaluation of its 3,035 compiled devices at every Newton iteration (cost bench). Trapezoidal integration in the ramp bench was tried and not kept (next section).
+
+Trapezoidal integration in the ramp bench
+   The cost of a flash-core cycle follows its Newton iterations, so trapezoidal integration was tried in place of gear at the same 1e-4. On a 12-cycle piece of the whole circuit at tt (scratch run of revision dae21fb, 15 slices firing) it took 437 iterations, 90 accepted and 26 rejected time points a cycle, against 607, 123 and 45 with gear, and the same piece with ``itl4=5`` gave the same counts, so every rejection is one of truncation error and none of convergence. Copy 0 of every tap on the short deck, and of taps 1, 5, 8, 11 and 15 on the whole circuit, bisected as the ramp bench does (scratch runs), moved against gear at 5e-5 by:
+
+   ==========================  ====================  ====================
+   Setting                     tt, most (mV)         slow, most (mV)
+   ==========================  ====================  ====================
+   gear 1e-4, short deck       0.51                  1.03
+   trap 1e-4, short deck       0.51                  0.51
+   trap 2e-4, short deck       1.02                  1.03
+   gear 1e-4, whole circuit    0                     0.5
+   trap 1e-4, whole circuit    0.5                   0.5
+   ==========================  ====================  ====================
+
+   The ramp bench with both decks at trapezoidal 1e-4 (scratch runs of the working tree after dae21fb, extracted slice, ten runs on the eight cores) then gave, tt seeds 1 and 2 and slow seeds 1 and 2 against the CI run of revision b76c1cf: model agreement 97, 99, 62 and 66% against 100, 100, 67 and 70%, model code difference 1, 1, 2 and 2 against 0, 0, 2 and 1, reversals 0, 0, 27 and 25 against 0, 0, 31 and 24, drift 1.75, 1.09, 25.25 and 15.38 mV against 0.55, 0.59, 24.63 and 16.38 mV, in 2,172, 2,119, 2,643 and 2,417 s of CPU against 2,966, 3,104, 3,321 and 3,125 s. On the short deck the calibration trip points of the other copies moved by -2.0 to +1.0 mV against gear (tt seed 1, 28 candidates), and the drift at tt, where search and corner share their conditions, grew from 0.55 to 1.75 mV, so trapezoidal integration does not hold the ramp's figures. Not kept: the ramp bench stays on gear at 1e-4.
+
+Kickback and conversion at trapezoidal 1e-4
+   The kickback bench ran its tap blocks at 3e-4 at tt and at 1e-4 at slow and fast, the tolerance chosen in the deck by the supply, and the 60-firing line kick was no longer printed. Scratch runs of the kickback bench with every transient at trapezoidal 1e-4 and with gear at 5e-5 (working tree after revision dae21fb, extracted slice) against the CI run of revision b76c1cf gave these tap figures:
+
+   ===========================  ======================  ======================  ======================
+   Setting                      tt peak / left (mV)     slow peak / left (mV)   fast peak / left (mV)
+   ===========================  ======================  ======================  ======================
+   gear 5e-5                    1.299 / 0.0742          not finished            2.031 / 0.1318
+   trapezoidal 1e-4             1.295 / 0.0746          0.746 / 0.0705          2.033 / 0.1330
+   gear 1e-4 (slow, fast)       not run                 0.751 / 0.0690          1.999 / 0.1304
+   gear 3e-4 (tt)               1.242 / 0.0768
+   trapezoidal 3e-4             1.264 / 0.0771          0.647 / 0.0678          1.880 / 0.1319
+   ===========================  ======================  ======================  ======================
+
+   The 15-firing line kick read 4.96, 2.38 and 7.58 mV at trapezoidal 1e-4, 5.03, 2.61 and 7.85 mV at gear 5e-5 and 4.84, 2.46 and 7.57 mV at gear 1e-4 (tt, slow, fast). The 60-firing tap block took 83, 75 and 80 accepted time points a cycle at trapezoidal 1e-4 against 77 (gear 3e-4), 100 and 105 (gear 1e-4), and the line block 71 to 78 against 96 to 106. The convert bench at trapezoidal 1e-4 gave the same 64 codes, ENOB and aperture as gear at every corner. Fix: the kickback and convert decks integrate trapezoidally at 1e-4 at every corner, the kickback deck again saves the signal lines in its 60-firing run and prints line_cm_60_mv and line_dm_60_mv, and the kickback time-out is 60 minutes.
 
 Decks without a thread count
    The first decks did not set ``num_threads``, so the thread count of a run was left to the build. Fix: every deck sets ``num_threads=1``.

@@ -152,7 +152,7 @@ def line_cycles(table):
 
 
 def figures(table, tau):
-    """Tap figures of the 60-firing run, the worst of its two blocks."""
+    """Tap and signal-line figures of the 60-firing run, the worst of its two blocks."""
     time = table["time"]
     edges, windows = blocks(table)
     taps = np.array([table[f"tap{tap}"] for tap in range(1, TAPS + 1)])
@@ -161,7 +161,10 @@ def figures(table, tau):
     results = [disturbance(time, taps, quiet, edges, first, last) for first, last, _ in windows]
     peak = max(results, key=lambda result: result[0])
     residual = max(results, key=lambda result: result[1])
+    lines = [line_kick(time, table["linep"], table["linen"], edges, first, last) for first, last, _ in windows]
     return {
+        "line_cm_60_mv": 1e3 * max(line[0] for line in lines),
+        "line_dm_60_mv": 1e3 * max(line[1] for line in lines),
         "peak_mv": 1e3 * peak[0],
         "peak_tap": peak[2],
         "residual_mv": 1e3 * residual[1],
@@ -209,7 +212,7 @@ def main():
     try:
         ladder = records.read_table(folder / LADDER, ["time", "tap"])
         lines = records.read_table(folder / LINES, ["time", "clk", "vsup", "linep", "linen"])
-        table = records.read_table(folder / RECORD, ["time", "clk", "vsup", "vin"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
+        table = records.read_table(folder / RECORD, ["time", "clk", "vsup", "vin", "linep", "linen"] + [f"tap{tap}" for tap in range(1, TAPS + 1)])
         tau = time_constant(ladder["time"], ladder["tap"])
         line_periods, tap_periods = records.clock_periods(lines), records.clock_periods(table)
         line_usage, tap_usage = usage(folder / LINE_USAGE), usage(folder / TAP_USAGE)

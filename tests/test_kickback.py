@@ -13,10 +13,11 @@ def clock(time, vdd=1.2, period=PERIOD):
     return vdd / 2 * (1 + np.clip(10 * np.sin(2 * np.pi * (time - period / 4) / period), -1, 1))
 
 
-def synthetic(peaks, residuals, block=BLOCK, scale=(1.0, 1.0), period=PERIOD, vdd=1.2):
+def synthetic(peaks, residuals, block=BLOCK, scale=(1.0, 1.0), period=PERIOD, vdd=1.2, line=(4e-3, 0.2e-3)):
     """Two blocks with the input stepping 0.3 period after edge `block`; every tap is kicked at
     each edge by its peak times the block's scale, decaying to its residual times the scale at
-    the next edge."""
+    the next edge, and the signal lines by a pulse of common-mode and differential heights
+    `line` times the scale."""
     step = period / 200
     time = np.arange(0, (2 * block + 0.5) * period, step)
     phase = (time - period / 4) % period
@@ -30,6 +31,9 @@ def synthetic(peaks, residuals, block=BLOCK, scale=(1.0, 1.0), period=PERIOD, vd
         rate = np.log(peaks[tap] / residuals[tap]) / period
         kick = np.where(started, factor * peaks[tap] * np.exp(-rate * phase), 0.0)
         table[f"tap{tap + 1}"] = quiet[tap] + kick
+    pulse = np.where(started, factor * np.exp(-(((phase - 0.3e-9) / 0.05e-9) ** 2)), 0.0)
+    table["linep"] = 0.605 + pulse * (line[0] + line[1] / 2)
+    table["linen"] = 0.595 + pulse * (line[0] - line[1] / 2)
     return table
 
 
@@ -133,6 +137,14 @@ def test_worst_block_in_either_order():
         result = kickback.figures(synthetic(peaks, residuals, scale=scale), TAU)
         assert result["peak_mv"] == pytest.approx(1.6, rel=0.02)
         assert result["residual_mv"] == pytest.approx(0.16, rel=0.05)
+        assert result["line_cm_60_mv"] == pytest.approx(6.4, rel=0.02)
+        assert result["line_dm_60_mv"] == pytest.approx(0.32, rel=0.02)
+
+
+def test_line_kick_of_all_copies_known_heights():
+    result = kickback.figures(synthetic(np.full(TAPS, 1e-3), np.full(TAPS, 0.1e-3), line=(9e-3, -0.5e-3)), TAU)
+    assert result["line_cm_60_mv"] == pytest.approx(9.0, rel=0.02)
+    assert result["line_dm_60_mv"] == pytest.approx(0.5, rel=0.02)
 
 
 def test_negative_kick_counts():
@@ -298,7 +310,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert float(printed["tap_points_per_cycle"]) == pytest.approx(80, rel=1e-3)
     assert float(printed["line_cpu_s"]) == pytest.approx(180.5)
     assert float(printed["tap_cpu_s"]) == pytest.approx(1300)
-    assert not any(name.startswith("line_cm_60") or name.startswith("line_dm_60") for name in printed)
+    assert float(printed["line_cm_60_mv"]) == pytest.approx(4.0, rel=0.02)
+    assert float(printed["line_dm_60_mv"]) == pytest.approx(0.2, rel=0.02)
 
 
 def test_main_without_the_ladder_record_fails(tmp_path, monkeypatch):
