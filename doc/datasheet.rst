@@ -97,7 +97,7 @@ The corners of the sign-off runs are tt (tt devices, 1.2 V, 27 C), slow (ss, 1.0
 Electrical characteristics
 --------------------------
 
-Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. Every figure is from the clean-clone CI run of revision b76c1cf (build/signoff/gieflashselect/spec of that clone), whose slice netlists were extracted from the drawn slice, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
+Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. Every figure is from the clean-clone CI run of revision 08269f9 (build/signoff/gieflashselect/spec of that clone), whose slice netlists were extracted from the drawn slice, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
 
 .. list-table::
    :header-rows: 1
@@ -174,22 +174,22 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - extracted
    * - Tap kick, 60 slices firing, peak
      - 0.75
-     - 1.24
-     - 2.00
+     - 1.29
+     - 2.03
      - mV
      - 3 max
      - extracted
    * - Tap kick left at the next edge
-     - 0.069
-     - 0.077
-     - 0.130
+     - 0.071
+     - 0.075
+     - 0.133
      - mV
      - 0.5 max
      - extracted
    * - Signal-line kick, 15 slices firing
-     - 2.46
-     - 4.84
-     - 7.57
+     - 2.38
+     - 4.96
+     - 7.58
      - mV
      - 2 max
      - extracted
@@ -370,7 +370,7 @@ The comparator noise is an estimate, because ngspice has no periodic noise analy
 Plots
 -----
 
-The plots are drawn by ``make plots RUNS=...`` from the run folders of the CI run named above (revision b76c1cf).
+The plots are drawn by ``make plots RUNS=...`` from the run folders of the CI run named above (revision 08269f9).
 
 .. list-table::
    :header-rows: 1

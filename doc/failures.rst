@@ -235,7 +235,7 @@ Kickback and conversion at trapezoidal 1e-4
    trapezoidal 3e-4             1.264 / 0.0771          0.647 / 0.0678          1.880 / 0.1319
    ===========================  ======================  ======================  ======================
 
-   The 15-firing line kick read 4.96, 2.38 and 7.58 mV at trapezoidal 1e-4, 5.03, 2.61 and 7.85 mV at gear 5e-5 and 4.84, 2.46 and 7.57 mV at gear 1e-4 (tt, slow, fast). The 60-firing tap block took 83, 75 and 80 accepted time points a cycle at trapezoidal 1e-4 against 77 (gear 3e-4), 100 and 105 (gear 1e-4), and the line block 71 to 78 against 96 to 106. The convert bench at trapezoidal 1e-4 gave the same 64 codes, ENOB and aperture as gear at every corner. Fix: the kickback and convert decks integrate trapezoidally at 1e-4 at every corner, the kickback deck again saves the signal lines in its 60-firing run and prints line_cm_60_mv and line_dm_60_mv, and the kickback time-out is 60 minutes.
+   The 15-firing line kick read 4.96, 2.38 and 7.58 mV at trapezoidal 1e-4, 5.03, 2.61 and 7.85 mV at gear 5e-5 and 4.84, 2.46 and 7.57 mV at gear 1e-4 (tt, slow, fast). The 60-firing tap block took 83, 75 and 80 accepted time points a cycle at trapezoidal 1e-4 against 77 (gear 3e-4), 100 and 105 (gear 1e-4), and the line block 71 to 78 against 96 to 106. The convert bench at trapezoidal 1e-4 gave the same 64 codes, ENOB and aperture as gear at every corner. Fix: the kickback and convert decks integrate trapezoidally at 1e-4 at every corner, the kickback deck again saves the signal lines in its 60-firing run and prints line_cm_60_mv and line_dm_60_mv, and the kickback time-out is 60 minutes. In the clean-clone CI run of revision 08269f9 a kickback run took 1,281 to 1,705 s and a convert run 704 to 796 s of CPU, against 1,841 to 2,578 and 1,216 to 1,375 s in that of revision b76c1cf, and CI 1 h 21 min against 1 h 29 min. The ramp runs (2,946 to 3,374 s) keep CI above its 45 minutes (Ramp run past 45 minutes at 1e-4).
 
 Decks without a thread count
    The first decks did not set ``num_threads``, so the thread count of a run was left to the build. Fix: every deck sets ``num_threads=1``.

@@ -61,16 +61,17 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-The core's figures below come from one `make check` of revision b76c1cf on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only, 50 devices and 157 coupling capacitors, as in each run's cells.spice), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 29 min of wall time on eight cores (Verification). The circuits and layout are those of revision 25bfa09. Against the run of revision b3b86f7 the convert, buffer, resolve, energy, offset and model figures are unchanged, the ramp figures moved with the ramp bench's new search and tolerance, and the kickback tap figures with the kickback's new blocks (the paragraph below the table).
+The core's figures below come from one `make check` of revision 08269f9 on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only, 50 devices and 157 coupling capacitors, as in each run's cells.spice), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 21 min of wall time on eight cores (Verification). The circuits and layout are those of revision 25bfa09. Against the CI run of revision b76c1cf every figure but the CPU times is the same except the kickback's, which moved with its trapezoidal integration (the paragraph below the table).
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | convert_typical, convert_corners | convert.enob (bit) | 3.6 min | 3.95 | 3.81 | 3.90 |
 | convert_error | convert.max_error_codes | 1 max | 0 | 1 | 0 |
 |  | convert.aperture_ns | 0 to 0.6 | 0.253 | 0.581 | 0.166 |
-| kickback_peak | kickback.peak_mv | 3 max | 1.24 | 0.75 | 2.00 |
-| kickback_settled | kickback.residual_mv | 0.5 max | 0.077 | 0.069 | 0.130 |
-| line_kick | kickback.line_cm_15_mv | 2 max | 4.84 (open) | 2.46 (open) | 7.57 (open) |
+| kickback_peak | kickback.peak_mv | 3 max | 1.29 | 0.75 | 2.03 |
+| kickback_settled | kickback.residual_mv | 0.5 max | 0.075 | 0.071 | 0.133 |
+| line_kick | kickback.line_cm_15_mv | 2 max | 4.96 (open) | 2.38 (open) | 7.58 (open) |
+|  | kickback.line_cm_60_mv |  | 19.76 | 9.56 | 30.82 |
 | resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max |  | 0.330 / 0.359 |  |
 | gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max |  | 0.187 / 0.184 |  |
 | q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max |  | 1.337 / 1.308 |  |
@@ -83,12 +84,12 @@ The core's figures below come from one `make check` of revision b76c1cf on a cle
 | model_yield | model.yield_pct, seeds 1 / 2 | 90 min | 99.9 / 99.2 | 94.2 / 84.0 (open) | 99.8 / 99.6 |
 | nyquist_enob (stretch) | model.enob_nyquist_p10 (bit), seeds 1 / 2 | 3.5 min | 3.84 / 3.81 | 3.68 / 3.62 | 3.85 / 3.82 |
 |  | model.inl_p90_lsb, seeds 1 / 2 |  | 0.395 / 0.432 | 0.551 / 0.631 | 0.394 / 0.428 |
-|  | model.cpu_s, seeds 1 / 2 |  | 203 / 190 | 429 / 395 | 432 / 401 |
+|  | model.cpu_s, seeds 1 / 2 |  | 224 / 218 | 492 / 424 | 415 / 405 |
 | ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 0 / 0 | 31 / 24 (open) | 0 / 0 |
 | ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 0.55 / 0.59 | 24.63 / 16.38 (open) | 4.71 / 3.76 (open) |
 |  | ramp.selected_error_max_mv, seeds 1 / 2 |  | 12.04 / 10.45 | 11.53 / 14.54 | 11.47 / 10.50 |
 |  | ramp.cycles, seeds 1 / 2 |  | 213 / 221 | 245 / 237 | 213 / 221 |
-|  | ramp.cpu_s, seeds 1 / 2 |  | 2,966 / 3,104 | 3,321 / 3,125 | 2,911 / 2,976 |
+|  | ramp.cpu_s, seeds 1 / 2 |  | 2,946 / 3,065 | 3,374 / 3,200 | 3,049 / 3,082 |
 | buffer_end_tap | buffer.end_tap_error_mv | 0.5 max | 0.054 | 0.109 | 0.142 |
 | buffer_gain | buffer.gain | 0.95 min | 0.978 | 0.975 | 0.978 |
 | buffer_headroom | buffer.headroom_v | 0.2 min | 0.460 | 0.250 | 0.695 |
@@ -99,7 +100,7 @@ The core's figures below come from one `make check` of revision b76c1cf on a cle
 | decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.187, 0.121 |  |  |
 | decoder_power (stretch) | flow.power_mw |  | 9.86 |  |  |
 
-The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 213 to 221 cycles at tt and fast and 237 to 245 at slow (352 to 454 before), of which 38 to 62 are on the short deck. Against the CI run of revision b3b86f7, where the calibration and conversion ran on the whole circuit at a relative tolerance of 3e-4, the reversals at tt fell from 1 / 0 to 0 / 0, the model agreement rose from 99 / 99, 58 / 62 and 99 / 100 % to 100 / 100, 67 / 70 and 100 / 100 %, the largest model code difference went from 1 / 1, 2 / 2 and 1 / 0 to 0 / 0, 2 / 1 and 0 / 0, and the drift from 1.25 / 0.75, 27.25 / 19.75 and 6.25 / 4.75 mV to 0.55 / 0.59, 24.63 / 16.38 and 4.71 / 3.76 mV (tt, slow, fast). The kickback's tap figures moved from 1.28, 0.75 and 2.00 mV (peak) and 0.074, 0.078 and 0.130 mV (left at the edge) to 1.24, 0.75 and 2.00 mV and 0.077, 0.069 and 0.130 mV, because its tap blocks now hold three measured ladder time constants and run at 3e-4 at tt, which reads the peak 0.04 mV below 1e-4. kickback.line_cm_60_mv (19.2, 9.54 and 30.0 mV before) is no longer measured, because no row judges it and the tap blocks at 3e-4 read it 1.3 mV low at tt.
+The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 213 to 221 cycles at tt and fast and 237 to 245 at slow, of which 38 to 62 are on the short deck. Both of its loads run gear integration at a relative tolerance of 1e-4, because trapezoidal integration moved the calibration trip points by up to 2 mV and lowered the model agreement (Design failures, section Trapezoidal integration in the ramp bench). The kickback and convert decks integrate trapezoidally at 1e-4 at every corner. The convert figures and codes are those of gear. The kickback's tap peak moved from 1.24, 0.75 and 2.00 mV to 1.29, 0.75 and 2.03 mV and its residual from 0.077, 0.069 and 0.130 mV to 0.075, 0.071 and 0.133 mV (tt, slow, fast), closer to scratch runs at gear 5e-5, which read 1.30 and 2.03 mV of peak at tt and fast (the tt tap blocks had run at 3e-4 before). line_cm_15_mv moved from 4.84, 2.46 and 7.57 mV to 4.96, 2.38 and 7.58 mV, against 5.03, 2.61 and 7.85 mV at gear 5e-5. kickback.line_cm_60_mv, which judges no row, is printed again, 19.76, 9.56 and 30.82 mV (19.2, 9.54 and 30.0 mV in the CI run of revision b3b86f7).
 
 The same benches on the schematic of the slice (clean-clone run of revision 1e4b420) gave 0 reversals at tt, 7 and 2 at slow, a drift of 0.75 / 0.25, 8.75 / 11.75 and 4.75 / 5.25 mV, an aperture of 0.500 ns at slow and a signal-line kick of 4.99, 2.78 and 7.61 mV. Extraction therefore costs 0.08 ns of aperture at slow, and at slow the ramp's decisions: the extracted runs count 209 and 221 decisions not settled 1.25 ns after the edge and 413 to 434 that change after it, and nearly every selected trip point moves down at the corner (Design failures, sections Reversals at slow and Drift above 4 mV).
 
@@ -112,14 +113,14 @@ The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone 
 | decision.delay_ns, tt / slow / fast | 0.240 / 0.337 / 0.296 (0.9 max) | `signoff run signoff/slice.toml`, revision 25bfa09 |
 | resolve trip point at tap 8, slow, -40 C | -0.02 mV | resolve bench, revision 25bfa09, extracted |
 
-The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision b76c1cf on the extracted slice (`make plots RUNS=...`).
+The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision 08269f9 on the extracted slice (`make plots RUNS=...`).
 
 | Plot | Contents |
 |---|---|
 | ramp_tt.png, ramp_slow.png, ramp_fast.png | code against the differential input on the 100-cycle ramp, seeds 1 and 2, with the ideal staircase |
 | convert_spectrum.png | spectrum of the 64 converted samples in dBFS at each corner, with convert.enob (bins below -60 dBFS are not drawn) |
 | kickback_taps_tt.png, kickback_taps_slow.png, kickback_taps_fast.png | deviation of each tap from its quiet level over the measured cycles of the block with the larger peak, 60 slices firing |
-| kickback_lines.png | common-mode kick of the signal lines against their level before each edge, 60 and 15 slices firing |
+| kickback_lines.png | common-mode kick of the signal lines against their level before each edge, 15 slices firing |
 | model_dies.png | share of model dies within an INL and an ENOB at each corner and seed, the 90% points and the limits 0.6 LSB and 3.6 bit |
 
 The q window of the extracted slice is 0.331 ns (earliest change of q after the clock edge, energy bench, fast) to 1.337 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both from the run above. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). Every open item, with its reason, is in signoff/pending.
@@ -134,23 +135,23 @@ The datasheet is doc/datasheet.rst.
 
 ## Verification
 
-`make check` runs the pytest tests (tests/), then `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml). The core's runs below, with the cycles and CPU that each run printed, come from the clean-clone CI run of revision b76c1cf named under Results. A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice for resolve and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no CPU.
+`make check` runs the pytest tests (tests/), then `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml). The core's runs below, with the cycles and CPU that each run printed, come from the clean-clone CI run of revision 08269f9 named under Results. A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice for resolve and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no CPU.
 
 | Bench | Runs | Cycles a run | CPU a cycle (s) | CPU a run (s) | CPU (s) | Time-out (min) |
 |---|---|---|---|---|---|---|
-| ramp | 6 | 213 to 245 | 13.2 to 14.0 | 2,911 to 3,321 | 18,403 | 80 |
-| kickback | 3 | 157 to 209 | 10.2 to 12.6 | 1,841 to 2,578 | 6,395 | 70 |
-| model | 6 | not counted |  | 190 to 432 | 2,050 | 20 |
-| convert | 3 | 80.5 | 15.1 to 17.1 | 1,216 to 1,375 | 3,937 | 30 |
-| power | 1 | 24.25 | 9.8 | 238 | 238 | 10 |
-| offset | 2 | 13.2 | 9.8 to 9.9 | 130 to 131 | 261 | 10 |
-| resolve | 2 | 130.2 | 0.46 to 0.49 | 60 to 64 | 123 | 10 |
-| energy | 1 | 8.2 | 2.1 | 17 | 17 | 10 |
+| ramp | 6 | 213 to 245 | 13.5 to 14.3 | 2,946 to 3,374 | 18,714 | 80 |
+| kickback | 3 | 157 to 209 | 8.2 to 8.9 | 1,281 to 1,705 | 4,603 | 60 |
+| model | 6 | not counted |  | 218 to 492 | 2,178 | 20 |
+| convert | 3 | 80.5 | 8.7 to 9.9 | 704 to 796 | 2,271 | 30 |
+| power | 1 | 24.25 | 9.4 | 227 | 227 | 10 |
+| offset | 2 | 13.2 | 8.9 to 9.5 | 117 to 125 | 242 | 10 |
+| resolve | 2 | 130.2 | 0.32 to 0.35 | 42 to 46 | 88 | 10 |
+| energy | 1 | 8.2 | 2.2 | 18 | 18 | 10 |
 | buffer | 3 | no clock |  | not printed |  | 10 |
-| decoder | 1 | logic only |  | 55 | 55 | 10 |
-| flow | 1 | no simulation |  | 135 | 135 | 20 |
+| decoder | 1 | logic only |  | 54 | 54 | 10 |
+| flow | 1 | no simulation |  | 130 | 130 | 20 |
 
-The benches that print it took 31,614 s of CPU in all, and `make check` took 5,337 s (1 h 29 min) of wall time (32,285 s of user and 100 s of system time of CPU for .ci/run and its children, from its own `times`). The plan was at most 20,000 s and 45 minutes, with no run above about 2,000 s. The ramp and kickback rows miss it: both decks of the ramp bench and the kickback's tap blocks at slow and fast run at a relative tolerance of 1e-4, because 3e-4 moves trip points and tap peaks by more than the resolution of their rows (Design failures, sections Trip points of the whole circuit at a relative tolerance of 3e-4 and Ramp run past 45 minutes at 1e-4). Their time-outs, 80 and 70 minutes, follow from their rows. The runs start in an order of signoff's own, deck benches first, so the last ramp runs start after the kickback and convert runs have freed their workers.
+The kickback CPU is the sum of its line and tap transients. The benches that print it took 28,527 s of CPU in all, and `make check` took 4,871 s (1 h 21 min) of wall time (29,821 s of user and 95 s of system time of CPU for .ci/run and its children, from its own `times`), against 31,614 s and 1 h 29 min in the CI run of revision b76c1cf, where kickback and convert integrated with gear. The plan was at most 20,000 s and 45 minutes, with no run above about 2,000 s. The ramp row misses it: both decks of the ramp bench run gear at 1e-4, because 3e-4 moves trip points by more than the 0.5 mV step of its searches and trapezoidal integration moves calibration trip points by up to 2 mV (Design failures, sections Trip points of the whole circuit at a relative tolerance of 3e-4 and Trapezoidal integration in the ramp bench). Its time-out, 80 minutes, follows from its row. signoff starts the runs in the order of the configuration's rows, the locked rows first, so resolve, kickback, energy and convert take the first workers, and the last ramp run started only when the first kickback run ended, 22 minutes into the sign-off run, and then took 52 minutes.
 
 The cost of a cycle, from the cost bench (`make cost`, signoff/cost/cost.toml: 10 measured cycles of flash_core with the extracted slice after 4 of warm-up, the input stepping over full scale in 10 levels, seed 1, each run in its own load of the corner; the tt run on the working tree before revision 2dbb5e7, the slow run of revision 2dbb5e7), per cycle:
 
