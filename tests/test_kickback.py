@@ -13,6 +13,11 @@ def clock(time, vdd=1.2, period=PERIOD):
     return vdd / 2 * (1 + np.clip(10 * np.sin(2 * np.pi * (time - period / 4) / period), -1, 1))
 
 
+def line_pulse(phase):
+    """Kick of unit height 0.3 ns after the edge, 0.05 ns wide."""
+    return np.exp(-(((phase - 0.3e-9) / 0.05e-9) ** 2))
+
+
 def synthetic(peaks, residuals, block=BLOCK, scale=(1.0, 1.0), period=PERIOD, vdd=1.2, line=(4e-3, 0.2e-3)):
     """Two blocks with the input stepping 0.3 period after edge `block`; every tap is kicked at
     each edge by its peak times the block's scale, decaying to its residual times the scale at
@@ -31,7 +36,7 @@ def synthetic(peaks, residuals, block=BLOCK, scale=(1.0, 1.0), period=PERIOD, vd
         rate = np.log(peaks[tap] / residuals[tap]) / period
         kick = np.where(started, factor * peaks[tap] * np.exp(-rate * phase), 0.0)
         table[f"tap{tap + 1}"] = quiet[tap] + kick
-    pulse = np.where(started, factor * np.exp(-(((phase - 0.3e-9) / 0.05e-9) ** 2)), 0.0)
+    pulse = np.where(started, factor * line_pulse(phase), 0.0)
     table["linep"] = 0.605 + pulse * (line[0] + line[1] / 2)
     table["linen"] = 0.595 + pulse * (line[0] - line[1] / 2)
     return table
@@ -44,7 +49,7 @@ def lines(common, difference, cycles=LINE_BLOCK, period=PERIOD, vdd=1.2):
     time = np.arange(0, (cycles + 0.5) * period, step)
     cycle = np.floor((time - period / 4) / period).astype(int)
     phase = (time - period / 4) % period
-    pulse = np.where(cycle >= 0, np.exp(-(((phase - 0.3e-9) / 0.05e-9) ** 2)), 0.0)
+    pulse = np.where(cycle >= 0, line_pulse(phase), 0.0)
     index = np.clip(cycle, 0, len(common) - 1)
     linep = 0.605 + pulse * (np.asarray(common)[index] + np.asarray(difference)[index] / 2)
     linen = 0.595 + pulse * (np.asarray(common)[index] - np.asarray(difference)[index] / 2)
