@@ -26,5 +26,7 @@ xlatch_pn outp outn vdd vdd sg13_lv_pmos w=3u l=0.17u ng=2 ; lifts the mid-rail 
 xreset_p outp clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; back within 10% in 0.4 ns
 xreset_n outn clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; back within 10% in 0.4 ns
 xequalise outp clkc outn vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; clears the last decision
+xpull_p sourcep clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; back to vdd from vss in the 0.7 ns reset at slow; an equaliser passes too little there
+xpull_n sourcen clkc vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; back to vdd from vss in the 0.7 ns reset at slow; an equaliser passes too little there
 
 .ends comparator

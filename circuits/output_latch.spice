@@ -17,9 +17,9 @@ xsense_nt set_middle vdd vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1
 xset state set_pulse vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; overrides the keeper pmos
 xreset state_b reset_pulse vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; overrides the keeper pmos
 xkeep_n state state_b vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xkeep_p state state_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak, so one pulse flips it
+xkeep_p state state_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; lifts the state node after a reset pulse, the slower edge of q; still overridden by the 1 um pulse nmos
 xkeep_nb state_b state vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-xkeep_pb state_b state vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ; weak, so one pulse flips it
+xkeep_pb state_b state vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ; lifts the state node after a reset pulse, the slower edge of q; still overridden by the 1 um pulse nmos
 
 * output
 * the state_b side carries an equal inverter so that both latch nodes see the same load

@@ -214,8 +214,10 @@ clock_n = device("nmos", 3, 0.17, row.column(1.4), ng=2, flip=True)
 floor = nmos_bottom
 latch_pp = device("pmos", 3, 0.17, latch_np["x"], ng=2)
 latch_pn = device("pmos", 3, 0.17, latch_nn["x"], ng=2, flip=True)
-reset_n = device("pmos", 0.5, 0.13, clock_p["x"])
-reset_p = device("pmos", 0.5, 0.13, clock_n["x"], flip=True)
+# each reset pmos has a second finger, the pull-up of the latch source node below it, on a
+# shared vdd strip
+reset_n = device("pmos", 1.0, 0.13, clock_p["x"], ng=2)
+reset_p = device("pmos", 1.0, 0.13, clock_n["x"], ng=2, flip=True)
 equalise = device("pmos", 0.3, 0.13, axis)
 
 # output latch columns: sense nands, set and reset, keepers, output inverters
@@ -224,7 +226,7 @@ plan = {
     "d": (0.8, False, 0.4, False), "c": (0.8, False, 0.4, True),
     "a": (0.8, True, 0.4, False), "b": (0.8, True, 0.4, True),
     "e": (1.0, False, None, None), "f": (1.0, False, None, None),
-    "g": (0.3, True, 0.3, True), "h": (0.3, True, 0.3, True),
+    "g": (0.3, True, 0.5, True), "h": (0.3, True, 0.5, True),
     "j": (0.6, True, 1.2, True), "i": (0.6, True, 1.2, True),
 }
 columns = {}
@@ -254,9 +256,10 @@ switch_drain, switch_source = 4.95, 5.36
 clock_y = 8.10
 clkb_y = 6.25
 out_low, out_high = 6.05, 6.78
-clock_edge = 0.7
+clock_edge = 1.2
+source_hop = 7.0
 # reach of the output tracks left of the axis, trimmed on the extracted slice
-stub_outn, stub_outp = 4.95, 4.6
+stub_outn, stub_outp = 5.2, 4.95
 en_y = 0.50
 en_landing = 6.00
 
@@ -344,7 +347,8 @@ for dummy in dummies:
 # clocked pair and latch, each half the mirror image of the other
 # the drain spines rise between the two outer inputs, so that each passes one inp and one inn
 # gate; the clocked gates are contacted at the outer edge, where a riser clears the reset
-# device on its way to the clkc track; the latch gates are contacted beside the inner strips,
+# device on its way to the clkc track, far enough out to keep clkc off the pull-up's drain;
+# the latch gates are contacted beside the inner strips,
 # where a short riser reaches the upper output track
 for side, clock, latch_n, latch_p, reset, outer in (
     (-1, clock_p, latch_np, latch_pp, reset_n, inputs[:2]),
@@ -377,10 +381,17 @@ for side, clock, latch_n, latch_p, reset, outer in (
 
     # reset drain, latch node and the near equaliser strip on one strap
     strip = min(equalise["strips"], key=lambda s: abs(s - node))
-    supply(reset, 0)
-    for x in (reset["strips"][1], node, strip):
+    supply(reset, 1)
+    for x in (reset["strips"][2], node, strip):
         via1(x, spine_high)
-    hwire("m2", spine_high, reset["strips"][1], strip)
+    hwire("m2", spine_high, reset["strips"][2], strip)
+
+    # pull-up drain on metal1 under the output tracks, down to the top of the switch source strip
+    pull = reset["strips"][0]
+    source = clock["strips"][1]
+    rect("m1", pull - 0.08, source_hop - 0.08, pull + 0.08, reset["bottom"] + 0.1)
+    rect("m1", min(pull, source) - 0.08, source_hop - 0.08, max(pull, source) + 0.08, source_hop + 0.08)
+    rect("m1", source - 0.08, clock["top"] - 0.1, source + 0.08, source_hop + 0.08)
 # equaliser gate from the clkc track above; the via sits 30 nm low on the pad to keep its
 # metal1 clear of the strips
 pad = gate(equalise) - 0.03
@@ -395,9 +406,10 @@ e, f = columns["e"][0], columns["f"][0]
 g, h, j, i = (columns[k] for k in "ghji")
 # latch outputs: outn takes the lower track left of the axis and the upper one right of it,
 # outp the other way round, crossing on metal3, low and clear of the equaliser's clkc via;
-# both run on to the far sense gate, and the stubs on the left are trimmed so that the
-# extracted outp and outn match in total and in their coupling to clkc (a few aF of clkc
-# coupling already moves the trip point by tenths of a mV)
+# both run on to the far sense gate, and the stubs on the left are trimmed on the extracted
+# slice until the trip point at tap 8 sits at zero; both stubs pass the clock gate riser, so
+# that their clkc coupling nearly matches, and outn's longer stub makes up the rest (a few aF
+# of clkc coupling or 10 aF of load on one output move the trip point by tenths of a mV)
 finish = a[0]["x"]
 hwire("m2", out_low, axis - stub_outn, axis, end=0.1)
 vwire("m2", axis, out_low, out_high, end=0.1)
