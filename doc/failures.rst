@@ -52,6 +52,9 @@ Energy bench without a figure at slow
 Bench control blocks misread
    In an ngspice control block ``>`` inside ``let`` redirects output to a file, so every bracket check of the resolve bench failed. Fix: ``gt``, ``lt``, ``ge`` and ``le``. Vectors kept across runs vanished because each run opens a new plot. Fix: such vectors live in the const plot. A control ``meas`` prints a ``name = value`` line that the sign-off command takes as a figure. Fix: measures are redirected and checked against a preset value. The bisection, energy integration and sigma of these benches were later moved into Python posts (resolve, energy and offset), each with its own tests.
 
+Trip point moved by the drawn pull-ups
+   The pull-ups of the latch source nodes are drawn as second fingers of the reset PMOS. Their drains first went down to the clocked switches on metal3, 2 um from the clkc spine, which gave sourcep 49 aF more coupling to clkc than sourcen (extracted slice). The drains were moved to metal1 under the output tracks, and the clocked gates' risers 0.5 um further out to keep clkc off them. The risers then sat at the ends of the output stubs, and the trip point at tap 8 moved from -0.02 to 2.32 mV at slow and -40 C (resolve bench, scratch run on the extracted slice). Fix: both stubs reach past the riser, so their clkc coupling nearly matches, and the outn stub is longer to balance the load. The resolve bench on the extracted slice then gives -0.02 mV at -40 C and 0.06 mV at 105 C.
+
 Decoder in d_cosim
 ------------------
 
