@@ -46,6 +46,29 @@ Common-mode kick on the signal lines
 Tap kick with the larger comparator devices
    The larger input and latch devices raised the kick on tap 8 with 60 slices firing at fast from 2.85 to 3.95 mV (12-cycle runs, peak against the level before each edge), above the 3 mV limit of kickback_peak. Fix: tap capacitors of 3 pF (44.7 um square cap_cmim) in place of 2 pF, 2.68 mV in the same run. The ladder's slowest mode grows to about 44 ns, so the kickback bench holds each input for 66 cycles.
 
+Comparator memory of its last decision
+   The memory bench (trip point after a decision of 1 less that after a decision of 0, slice alone) gave 2.72 mV at tt, 15.03 mV at slow and 1.38 mV at fast on the extracted slice of revision 590767f, against 0.5 mV, with a strong (30 mV) and a marginal (0.5 mV past the trip point) decision before alike. The latch's source nodes are reset by nothing. At slow they are lifted in the 0.7 ns reset phase only by the latch NMOS as followers, and the extracted wiring couples each output to the opposite source node by 0.53 fF. The repair was sized on scratch copies of that extracted netlist with the device added (memory bench at tt, slow and fast):
+
+   =================================================================  ======  =======  ======
+   Variant, extracted netlist with the device added, not drawn          tt      slow     fast
+   =================================================================  ======  =======  ======
+   none                                                                2.72    15.03    1.38
+   equaliser PMOS across the nodes, gate clkc, 1/0.13 um               0       6.14     0.015
+   equaliser 2 um (two fingers)                                        0.015   4.67     0.015
+   equaliser 4 um (two fingers)                                        0       5.96     0.03
+   equaliser 1 um, clock driver NMOS 2 um in place of 0.8 um           0       3.16
+   pull-up PMOS from each node to vdd, gate clkc, 0.3/0.13 um                  0.22     0.015
+   pull-ups 0.5/0.13 um                                                0       0.18     0.03
+   pull-ups 1/0.13 um                                                          0.15     0.015
+   =================================================================  ======  =======  ======
+
+   An equaliser does not clear the memory at slow. With the 1 um equaliser the nodes end the reset at 0.60 and 0.61 V, 7 mV apart (probe run at slow), where a PMOS whose gate is at vss has hardly any drive. The two-finger equalisers also moved the trip point by -6 and -11 mV, because their two terminals carry unequal junctions. The 1 um equaliser was drawn on the axis (DRC and LVS clean), and the resolve bench at slow gave q 1.371 and 1.490 ns after the edge at -40 and 105 C, against 1.5 ns. Fix: pull-ups of 0.5/0.13 um, the reset device's size. On the same scratch netlist they raised the tap kick at fast from 2.033 to 2.089 mV (residual 0.133 to 0.140 mV) and at slow from 0.746 to 0.799 mV (0.071 to 0.075 mV), the signal-line kick with 15 slices firing from 7.58 to 7.95 mV at fast and 2.38 to 2.45 mV at slow (kickback bench), and the decision delay at slow from 0.337 to 0.359 ns. The aperture at slow fell from 0.581 to 0.451 ns (convert bench, ENOB 3.90 bit), since the decisions no longer lag the input.
+
+Resolve time without the memory
+   With the pull-ups alone, q settled 1.498 and 1.461 ns after the edge at slow, -40 and 105 C (resolve bench, 2 mV of overdrive after a decision one LSB the other way), against 1.5 ns and 1.337 and 1.309 ns before. The decision before had lent the 2 mV about 7 mV at slow through the memory. q's falling edge was the late one, because the output latch lifts its state node after a reset pulse only through its 0.3 um keeper PMOS. Keeper PMOS of 0.5 um gave 1.398 and 1.367 ns, 0.6 um 1.380 and 1.348 ns, and a clock-gate NAND input of 0.8 um in place of 0.5 um 1.465 and 1.439 ns (scratch netlists). Fix: keepers of 0.5 um, still overridden by the 1 um pulse NMOS. That netlist gave a memory of 0, 0.10 and 0.03 mV, a disabled energy of 1.68% at fast (q changing 0.350 ns after the edge at the earliest) and 4.578 mW of analog power at tt.
+
+   Drawn (revision 8291d40, pull-ups as second fingers of the reset PMOS), the slice gives a memory of 0.015, 0.103 and 0.029 mV and a decision delay of 0.258, 0.362 and 0.313 ns at tt, slow and fast (`signoff run signoff/slice.toml`), and at slow q settles 1.399 and 1.368 ns after the edge at -40 and 105 C, with the trip point at tap 8 at -0.02 and 0.06 mV (resolve bench). The planted fault that removes the pull-ups from the schematic and the layout gives 2.75, 15.32 and 1.39 mV.
+
 Energy bench without a figure at slow
    At the slow crossings (ss, -40 C, 1.08 V) the energy bench gave no figure, because it asked q to change within half a period of its clock edge and q settles up to 1.4 ns after it there (make crossings, extracted slice). Half a period was no requirement of the slice, whose q must settle within 1.5 ns. Fix: the bench asks for a change before the next edge.
 
@@ -116,7 +139,9 @@ Drift above 4 mV
    2. The drift split on the offset bench: 40 copies on the slow process, searched at 27 C and 1.2 V and again at -40 C and 1.08 V on the same draws (schematic, seeds 1 and 2, scratch runs of the offset bench on edited copies of the comparator, not kept). Each copy's offset moved with a sigma of 3.79 and 3.49 mV (largest 8.67 and 9.53 mV), so on the schematic the comparators alone account for the ramp's drift at slow. Doubling the width of one group at a time gave 2.48 and 2.22 mV for the whole latch, 2.56 and 2.30 mV for its NMOS alone, 2.16 and 1.85 mV for the clocked switches and 1.68 and 1.44 mV for the latch at four times the width, so the latch NMOS and the clocked switches carry most of it, through a gain from the input that changes with supply and temperature. The latch NMOS and the switches both at twice the width gave 1.57 and 1.34 mV, and with the latch NMOS at four times 1.28 and 1.05 mV. That pair of changes moved the aperture at slow from 0.500 to 0.681 ns (convert bench, schematic), past its 0.6 ns bound. With the clock driver also at twice the width it came back to 0.540 ns, with an ENOB of 3.95 bit and no code error, but the ramp bench at slow on that variant stopped at both seeds with a corner trip point outside its extended bracket. Not kept.
    3. The comparator's reset and equalising PMOS at twice the width, tried on the extracted netlist of the slice in a scratch copy (not drawn). The ramp bench at slow gave 22.25 mV at seed 2 (tap 4), with moves of both signs from -22.25 to +13.25 mV and 17 bracket extensions, and stopped at seed 1 on 'timestep too small' 71 ns into the search. Not kept. The selected trip points at slow on the extracted slice thus move by more than any copy of the offset bench on the same extracted slice (10.5 and 10.1 mV at most, seeds 1 and 2, scratch runs), so a share of the drift comes from the whole circuit at -40 C and not from the comparator's offset. With the input set 1 ns in place of 0.75 ns before each edge (scratch run of the ramp bench at slow on the unchanged extracted slice, seed 1) the moves stayed within 1 mV of those of the sign-off run (-27.25 mV at tap 1 again) with 28 reversals, so the settling of the input before the edge is not the cause. Seed 2 of that run stopped in the search with a trip point outside its bracket. Open.
 
-   The cause of the slow moves is the comparator's memory of its last decision, not the settling of a search step (Search step against the comparator's memory, below).
+   4. The latch NMOS and the clocked switches at twice the width with the clock driver doubled, on the extracted netlist of the slice with the pull-ups (revision 8291d40, scratch copy, not drawn). The source nodes then carry twice the capacitance, and the memory at slow came back to 7.69 mV with the 0.5 um pull-ups and 3.25 mV with 1 um pull-ups, and the resolve bench at slow found no q transition after the 2 mV decision at either temperature. Not kept, and no ramp run was made on it.
+
+   The cause of the slow moves was the comparator's memory of its last decision, not the settling of a search step (Search step against the comparator's memory, below). With the pull-ups on the source nodes (Comparator memory of its last decision) the ramp at slow, on the extracted netlist with the pull-ups and the old 0.3 um keepers (scratch run), gave 12.58 and 14.86 mV at seeds 1 and 2, with moves of both signs from -12.58 to +9.77 mV (seed 1), no reversal, a model agreement of 99 and 100% and a code difference of 1 and 0.
 
 Search step against the comparator's memory
    Each step of the trip search sets the input 0.75 ns before the clock edge (0.625 periods after the edge before) and reads the decision just before the edge after. The question was whether the signal lines, the ladder taps or the comparator's inner nodes still carry the step at -40 C. Scratch runs of flash_core on the extracted slice answered it, at seed 1 of the corner's mismatch, with copy 0 of every tap enabled and the ramp bench's fine load (relative tolerance 3e-4). The step runs held the input and stepped it as the search does, by 4 mV and 2 mV bisection steps, a 31.25 mV move to the next tap, a 172 mV jump to the top tap, the low cycle (470 mV down) and the return to tap 1, each held 10 to 50 cycles (149 cycles at slow and 149 at tt). Each deviation below is the node's value at the comparator's sampling instant of the first edge after the change, less its value at the same instant at the end of the hold. The lines and taps are read where the comparator clock (clkc) of the tap-8 slice crosses half the supply, 0.50 ns after the clock pin at slow and 0.31 ns at tt, which is 1.25 ns and 1.06 ns after the input change. The inner nodes of the slices of taps 1, 8 and 15 are read at the start of their evaluation (clkc at a tenth of the supply).
@@ -158,6 +183,9 @@ Search step against the comparator's memory
 
 KLU stopped the ramp bench at its first operating point
    With ``.option klu`` (about 10% less time a cycle at slow), a trial run of the ramp bench stopped on a singular-matrix warning at a noise node (#noi) of the PSP devices in the first operating-point attempt, which ngspice then solves by gmin stepping as it does with the default solver. Fix: the bench let that warning alone through, and every other singular matrix still stopped the run. On the extracted slice the same first attempt names a latch node (xlatch_reset_pulse, xlatch_state of slice 0), and the clean-clone run of revision 895acd8 lost both ramp runs at tt on it. Fix: a singular matrix is let through wherever it stands only when the next line starts gmin stepping and the stepping completes (spice.Screen); any other stops the run.
+
+Operating points of the drawn slice with KLU
+   With the slice drawn with the source pull-ups (revision 8291d40), the operating points of the ramp bench's loads failed at tt seed 2 and at slow seeds 1 and 2: gmin and source stepping failed on singular matrices (latch and noise nodes of slice 59, a tap, a slice input) and the transient operating point stopped on a timestep too small, and the fast run of seed 2 stopped 87 ns into its transient on a timestep too small. The devices of that netlist are those of a scratch copy of the earlier extracted slice with the pull-ups and keepers added, whose four runs at tt and slow passed; only the extracted capacitances differ, so the failures follow KLU's ordering and pivots. Neither iteration limits of 500 and 50 steps (itl1, itl6), nor a 1 TOhm shunt at every node, nor a nodeset of every output latch helped. Fix: both loads of the ramp bench use the default sparse solver, with which all four runs at tt and slow passed their operating points without a singular matrix. The nodesets are kept, so that no enabled latch starts at its metastable point. ngspice's own stepping can also start without a singular matrix before it, when the first attempt does not converge, and then meet singular steps; such a stepping is judged by whether it completes (spice.Screen, tests/test_ramp.py). The kickback, convert and power decks passed their operating points with KLU on the drawn slice at every corner.
 
 Operating point at -40 C found only by the transient fallback
    With the trip search on the short deck, the whole circuit is loaded a second time at the corner. At slow seed 1 its first operating point found a singular matrix at xlatch_state of slice 0, every gmin and source stepping failed, and ngspice then solved it by its transient operating point ('Transient op finished successfully'). The bench stopped on the warning (ramp bench at slow on revision 5477770). Fix: spice.Screen lets the warning through when the search ends in any of ngspice's solutions (gmin stepping, source stepping or the transient operating point), and stops the run otherwise.

@@ -26,6 +26,10 @@ SEARCH_TEMP = 27.0
 # not take effect, so a tolerance is set by the deck
 SHORT_RELTOL = 1e-4
 WHOLE_RELTOL = 1e-4
+# with KLU the operating points of both loads failed at three of six seeds and corners on the
+# slice drawn with the source pull-ups, and a fast run stopped on a timestep too small, so both
+# loads keep the default sparse solver
+KLU = False
 
 # short deck
 SHORT_WARMUP = 2
@@ -340,13 +344,15 @@ def write_deck(folder, header, netlist, name, reltol, decoder, core=CORE, klu=Tr
         f".option reltol={reltol:g}" + (" klu" if klu else ""),
     ]
     # a drawn slice comes extracted in the netlist, in place of its schematic
-    if "slice" not in subcircuits(Path(netlist).read_text()):
+    drawn = "slice" in subcircuits(Path(netlist).read_text())
+    if not drawn:
         lines.append(f".include {ROOT / 'circuits' / 'slice.spice'}")
     lines += [
         f".include {core}",
         ".param en_copy0=1 en_copy1=1 en_copy2=1 en_copy3=1",
         f".include {ROOT / 'benches' / 'core_fixture.inc'}",
     ]
+    lines += nodesets(drawn)
     # the decoder comes after flash_core, so that both circuits draw the same mismatch
     if decoder:
         cosim = spice.cosim_wrapper(COSIM, COSIM_IMAGE, folder)
@@ -355,6 +361,17 @@ def write_deck(folder, header, netlist, name, reltol, decoder, core=CORE, klu=Tr
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def nodesets(drawn, slices=SLICES):
+    """Each output latch held at q = 0 in the first pass of an operating point, because an enabled
+    latch is bistable in reset and must not start the transient at its metastable point."""
+    state = "xlatch_state" if drawn else "xlatch.state"
+    state_b = "xlatch_state_b" if drawn else "xlatch.state_b"
+    lines = []
+    for index in range(slices):
+        lines.append(f".nodeset v(xcore.xslice{index}.{state})=1 v(xcore.xslice{index}.{state_b})=0")
+    return lines
 
 
 def short_core(text):
@@ -386,7 +403,7 @@ def short_core(text):
 def write_short_deck(folder, header, netlist, reltol):
     core = folder / "short_core.spice"
     core.write_text(short_core(CORE.read_text()))
-    return write_deck(folder, header, netlist, "short", reltol, decoder=False, core=core)
+    return write_deck(folder, header, netlist, "short", reltol, decoder=False, core=core, klu=KLU)
 
 
 class Transfer:
@@ -703,7 +720,7 @@ def main():
     latency = decoder_latency()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     short_deck = write_short_deck(folder, header, netlist, SHORT_RELTOL)
-    convert_deck = write_deck(folder, header, netlist, "convert", WHOLE_RELTOL, decoder=True)
+    convert_deck = write_deck(folder, header, netlist, "convert", WHOLE_RELTOL, decoder=True, klu=KLU)
     short_cycles = SHORT_WARMUP + COARSE_STEPS * COPIES + MOST_FINE_GROUPS * 2 * FINE_STEPS * (FINE_EXTENSIONS + 1) + 2
     convert_cycles = CORNER_WARMUP + (TAPS + 1) * DRIFT_STEPS * (DRIFT_EXTENSIONS + 1) + 1 + RAMP_SAMPLES + latency + 4
     saved = [f"q{index}" for index in range(SLICES)] + ["vdd"]

@@ -68,7 +68,8 @@ class Screen:
     point by gmin stepping as it does with the default solver.  A singular matrix is let through
     only when the next line starts gmin stepping and the search completes, by that stepping or by
     those that ngspice falls back on (true gmin, source stepping, a transient operating point),
-    whatever singular steps it meets on the way.
+    whatever singular steps it meets on the way.  The same holds for a singular step inside a
+    stepping that ngspice started on its own after an attempt that did not converge.
     """
 
     def __init__(self):
@@ -78,17 +79,19 @@ class Screen:
 
     def feed(self, line):
         low = line.lower()
-        if self.suspect and not self.stepping:
-            if line.startswith("stderr") and "starting dynamic gmin stepping" in low:
-                self.stepping = True
-                return
+        starts = line.startswith("stderr") and "starting dynamic gmin stepping" in low
+        if self.suspect and not self.stepping and not starts:
             self.errors.append(self.suspect)
             self.suspect = None
+        if starts:
+            self.stepping = True
+            return
         if self.stepping and line.startswith("stderr") and any(end in low for end in SOLVED):
             self.suspect, self.stepping = None, False
             return
         # a singular step inside the stepping is judged by whether the stepping completes
         if self.stepping and singular(line):
+            self.suspect = self.suspect or line
             return
         if singular(line):
             if self.suspect:

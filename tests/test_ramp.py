@@ -313,6 +313,17 @@ def test_singular_matrix_solved_by_a_fallback_is_let_through():
     assert screened(SINGULAR_LATCH, GMIN_START, *failed[:2], "stderr Note: True gmin stepping completed") == []
 
 
+def test_singular_step_in_a_stepping_started_without_one_is_judged_by_its_end():
+    # seen at tt on the drawn slice with pull-ups: the second operating point of a load does not
+    # converge, true gmin stepping meets singular matrices and source stepping solves it
+    failed = ["stderr Warning: Dynamic gmin stepping failed", "stderr Note: Starting true gmin stepping",
+              SINGULAR_NOISE, "stderr Warning: singular matrix:  check node xcore.t2",
+              "stderr Warning: True gmin stepping failed", "stderr Note: Starting source stepping"]
+    assert screened(GMIN_START, *failed, "stderr Note: Source stepping completed") == []
+    assert screened(GMIN_START, *failed) == [SINGULAR_NOISE]
+    assert screened(GMIN_START, *failed, "stderr Note: Source stepping completed", SINGULAR_LATCH) == [SINGULAR_LATCH]
+
+
 def test_singular_matrix_not_solved_fails():
     assert screened(SINGULAR_LATCH) == [SINGULAR_LATCH]
     assert screened(SINGULAR_NOISE, GMIN_START) == [SINGULAR_NOISE]
@@ -634,3 +645,16 @@ def test_corner_search_after_the_ramp_needs_no_extension():
     flash.extended.clear()
     ramp.corner_trips(flash, selected, trips[:, 1])
     assert flash.extended["corner"] > 4
+
+
+def test_nodesets_hold_every_output_latch_at_q_low():
+    from gieflashselect.ramp import nodesets
+
+    drawn = nodesets(True)
+    assert len(drawn) == 60
+    assert drawn[0] == ".nodeset v(xcore.xslice0.xlatch_state)=1 v(xcore.xslice0.xlatch_state_b)=0"
+    assert drawn[59].startswith(".nodeset v(xcore.xslice59.xlatch_state)=1")
+    assert nodesets(False, slices=2) == [
+        ".nodeset v(xcore.xslice0.xlatch.state)=1 v(xcore.xslice0.xlatch.state_b)=0",
+        ".nodeset v(xcore.xslice1.xlatch.state)=1 v(xcore.xslice1.xlatch.state_b)=0",
+    ]
