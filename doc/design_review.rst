@@ -157,8 +157,8 @@ Findings F to J concern the extracted slice and the sign-off runs as they stood,
    * - F
      - The latch's source nodes are reset by nothing. At the end of reset they sit at 0.64 V at slow, 0.88 V at tt and 1.08 V at fast and differ by 4.2, 2.0 and 1.2 mV with the sign of the last decision, so the decisions alternate with a constant overdrive and the slow ramp reverses.
      - high
-     - An equaliser across the two source nodes in reset, strong at slow, and a memory row (trip point after a 1 less that after a 0, at most 0.5 mV in magnitude at every corner).
-     - Open. The memory is measured in Design failures (Search step against the comparator's memory): 31 to 35 mV at slow and 10 to 14 mV at 27 C. The comparator work that follows adds the short memory bench, its row comparator_memory and a planted fault that drops the equaliser, and reruns ramp_monotone and model_agreement at slow.
+     - An equaliser across the two source nodes in reset, strong at slow, and a memory row (trip point after a 1 less that after a 0, at most 0.5 mV in magnitude at every corner). As built, a pull-up of each node to vdd in reset, because no equaliser cleared the memory at slow.
+     - The memory bench and its row comparator_memory in the slice's configuration, with the planted fault tests/faults/no_source_pullup.patch, in the CI run named in the README: @MEMORY@. ramp_monotone and model_agreement at slow in the same run: @RAMPSLOW@. Design failures, Comparator memory of its last decision, gives the equalisers tried.
    * - G
      - CI took 96 minutes on 8 cores and about 35,700 s of CPU, against the 120 minutes past which a run does not land. The six ramp runs of 3,200 to 4,000 s set its length.
      - high

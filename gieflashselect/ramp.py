@@ -26,10 +26,11 @@ SEARCH_TEMP = 27.0
 # not take effect, so a tolerance is set by the deck
 SHORT_RELTOL = 1e-4
 WHOLE_RELTOL = 1e-4
-# with KLU the operating points of both loads failed at three of six seeds and corners on the
-# slice drawn with the source pull-ups, and a fast run stopped on a timestep too small, so both
-# loads keep the default sparse solver
-KLU = False
+# on the slice drawn with the source pull-ups the short deck's operating points failed with KLU
+# at three of six seeds and corners, and the whole circuit's at -40 C with the default sparse
+# solver at slow seed 2, so each load keeps the solver that converges for it
+SHORT_KLU = False
+WHOLE_KLU = True
 
 # short deck
 SHORT_WARMUP = 2
@@ -403,7 +404,7 @@ def short_core(text):
 def write_short_deck(folder, header, netlist, reltol):
     core = folder / "short_core.spice"
     core.write_text(short_core(CORE.read_text()))
-    return write_deck(folder, header, netlist, "short", reltol, decoder=False, core=core, klu=KLU)
+    return write_deck(folder, header, netlist, "short", reltol, decoder=False, core=core, klu=SHORT_KLU)
 
 
 class Transfer:
@@ -720,7 +721,7 @@ def main():
     latency = decoder_latency()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     short_deck = write_short_deck(folder, header, netlist, SHORT_RELTOL)
-    convert_deck = write_deck(folder, header, netlist, "convert", WHOLE_RELTOL, decoder=True, klu=KLU)
+    convert_deck = write_deck(folder, header, netlist, "convert", WHOLE_RELTOL, decoder=True, klu=WHOLE_KLU)
     short_cycles = SHORT_WARMUP + COARSE_STEPS * COPIES + MOST_FINE_GROUPS * 2 * FINE_STEPS * (FINE_EXTENSIONS + 1) + 2
     convert_cycles = CORNER_WARMUP + (TAPS + 1) * DRIFT_STEPS * (DRIFT_EXTENSIONS + 1) + 1 + RAMP_SAMPLES + latency + 4
     saved = [f"q{index}" for index in range(SLICES)] + ["vdd"]

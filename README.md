@@ -104,14 +104,18 @@ The buffer rows simulate no slice, so they are schematic figures. The ramp bench
 
 The same benches on the schematic of the slice (clean-clone run of revision 1e4b420) gave 0 reversals at tt, 7 and 2 at slow, a drift of 0.75 / 0.25, 8.75 / 11.75 and 4.75 / 5.25 mV, an aperture of 0.500 ns at slow and a signal-line kick of 4.99, 2.78 and 7.61 mV. Extraction therefore costs 0.08 ns of aperture at slow, and at slow the ramp's decisions: the extracted runs count 209 and 221 decisions not settled 1.25 ns after the edge and 413 to 434 that change after it, and nearly every selected trip point moves down at the corner (Design failures, sections Reversals at slow and Drift above 4 mV).
 
-The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone by signoff/slice.toml (DRC, LVS, extraction, the decision row and the planted layout fault, SIGNOFF PASS in the run above).
+The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone by signoff/slice.toml: DRC, LVS, extraction, the decision and memory rows, and two planted faults. The memory bench (benches/memory.sp) bisects the trip point of a slice after a decision of 1 and after a decision of 0, each held for its cycle, with the decision before taken strong (30 mV) or marginal (0.5 mV past its own trip point), and prints the largest magnitude of the difference.
 
 | Figure | Value | Run |
 |---|---|---|
 | size | 29.19 x 10.00 um | `make layout` |
-| wiring | 42.3 fF (outp 5.5, outn 5.5, clkc 3.8, inp 2.8, inn 2.7) | `signoff run signoff/slice.toml` |
-| decision.delay_ns, tt / slow / fast | 0.240 / 0.337 / 0.296 (0.9 max) | `signoff run signoff/slice.toml`, revision 25bfa09 |
-| resolve trip point at tap 8, slow, -40 C | -0.02 mV | resolve bench, revision 25bfa09, extracted |
+| wiring | 43.2 fF (outp 5.6, outn 5.6, clkc 4.2, sourcep 1.9, sourcen 1.9) | `signoff extract signoff/slice.toml slice`, revision 8291d40 |
+| decision.delay_ns, tt / slow / fast | 0.258 / 0.362 / 0.313 (0.9 max) | `signoff run signoff/slice.toml`, CI run above |
+| memory.memory_mv, tt / slow / fast | 0.015 / 0.103 / 0.029 (0.5 max) | same |
+| memory.memory_mv with the planted fault, tt / slow / fast | 2.75 / 15.32 / 1.39 | same |
+| resolve trip point at tap 8, slow, -40 / 105 C | -0.02 / 0.06 mV | resolve bench, CI run above |
+
+Before the pull-ups of the latch's source nodes the memory was 2.72, 15.03 and 1.38 mV (memory bench on the extracted slice of revision 590767f). An equaliser across the two nodes left 3 to 6 mV at slow, so each node is pulled to vdd in reset by a second finger of the output's reset PMOS (Design failures, Comparator memory of its last decision).
 
 The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision 08269f9 on the extracted slice (`make plots RUNS=...`).
 
