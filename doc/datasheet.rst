@@ -97,7 +97,7 @@ The corners of the sign-off runs are tt (tt devices, 1.2 V, 27 C), slow (ss, 1.0
 Electrical characteristics
 --------------------------
 
-Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. Every figure is from the clean-clone CI run of revision 08269f9 (build/signoff/gieflashselect/spec of that clone), whose slice netlists were extracted from the drawn slice, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
+Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. The ramp figures are from six `signoff sim` runs of revision ff24d0b and every other figure from the clean-clone CI run of revision 1d92a1c (build/signoff/gieflashselect/spec of that clone), which differ only in the ramp bench's solver. Their slice netlists were extracted from the slice drawn with the source pull-ups, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
 
 .. list-table::
    :header-rows: 1
@@ -110,15 +110,15 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - Limit
      - Source
    * - ENOB, low-frequency sine
-     - 3.81
-     - 3.95
-     - 3.95
+     - 3.90
+     - 3.91
+     - 3.91
      - bit
      - 3.6 min
      - extracted
    * - Largest code error on the sine
      - 0
-     - 0
+     - 1
      - 1
      - code
      - 1 max
@@ -133,26 +133,26 @@ Figures are the minimum and maximum over the three corners and, where the bench 
    * - Code reversals on the ramp
      - 0
      - 0
-     - 31
+     - 0
      - 
      - 0 max
      - extracted
    * - Drift of a selected trip point to the corner
-     - 0.55
-     - 0.55
-     - 24.63
+     - 0.63
+     - 1.07
+     - 12.58
      - mV
      - 4 max
      - extracted
    * - Selected trip point from its threshold after calibration
-     - 10.45
-     - 12.04
-     - 14.54
+     - 3.87
+     - 6.36
+     - 13.07
      - mV
      - 
      - extracted
    * - Model codes equal to the ramp's
-     - 67
+     - 99
      - 100
      - 100
      - %
@@ -161,35 +161,35 @@ Figures are the minimum and maximum over the three corners and, where the bench 
    * - Largest model code difference on the ramp
      - 0
      - 0
-     - 2
+     - 1
      - code
      - 1 max
      - extracted and model
    * - Comparator offset sigma, 40 copies, tt
-     - 11.3
-     - 11.3
-     - 12.6
+     - 10.7
+     - 10.7
+     - 12.0
      - mV
      - 15 max
      - extracted
    * - Tap kick, 60 slices firing, peak
-     - 0.75
-     - 1.29
-     - 2.03
+     - 0.80
+     - 1.35
+     - 2.11
      - mV
      - 3 max
      - extracted
    * - Tap kick left at the next edge
      - 0.071
-     - 0.075
-     - 0.133
+     - 0.081
+     - 0.143
      - mV
      - 0.5 max
      - extracted
    * - Signal-line kick, 15 slices firing
-     - 2.38
-     - 4.96
-     - 7.58
+     - 2.32
+     - 4.86
+     - 8.04
      - mV
      - 2 max
      - extracted
@@ -223,41 +223,41 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - schematic
    * - Analog power, tt, 500 MS/s
      - 
-     - 4.51
+     - 4.59
      - 
      - mW
      - 7.5 max
      - extracted
    * - Disabled slice energy against enabled, fast
      - 
-     - 1.80
+     - 1.67
      - 
      - %
      - 5 max
      - extracted
    * - Model dies passing, of 1000
-     - 84.0
-     - 99.9
-     - 99.9
+     - 83.4
+     - 100
+     - 100
      - %
      - 90 min
      - model
    * - Model ENOB near Nyquist, 10th percentile
      - 3.62
      - 3.84
-     - 3.85
+     - 3.84
      - bit
      - 3.5 min (stretch)
      - model
    * - Model INL, 90th percentile
-     - 0.394
-     - 0.395
-     - 0.631
+     - 0.412
+     - 0.412
+     - 0.623
      - LSB
      - 
      - model
 
-Rows that miss their limit are open and stand in signoff/pending with their reasons and attempts: the code reversals and the drift at slow, the drift at fast, the signal-line kick, the model's agreement with the ramp and its largest code difference at slow, and the model yield at slow. At slow a slice that decided 1 needs more overdrive on the next cycle, so on a rising ramp the code falls one or two below the model's on every other sample (ramp_slow.png), and the selected trip points move down by up to 25 mV from calibration.
+Rows that miss their limit are open and stand in signoff/pending with their reasons and attempts: the drift at slow, the signal-line kick and the model yield at slow. The comparator's source nodes are pulled to vdd in reset, so a decision no longer biases the next one (memory 0.10 mV at slow on the slice alone). What remains of the drift at slow is each copy's offset moving with supply and temperature, 4.2 to 4.5 mV sigma on the model bench.
 
 The transistor ENOB comes from 64 samples of a coherent full-scale sine of 7 periods (54.7 MHz), after 4 cycles of warm-up and before the decoder latency, 80.5 cycles in all. On 64 samples an ideal 4-bit quantizer reads within 0.09 bit of its ENOB on a long record at every phase and at offsets up to half an LSB, while 32 or 48 samples leave it 0.33 bit off, more than the 0.21 bit by which the slow corner clears 3.6 bit (ideal quantizer through the project's ENOB code, tests/test_convert.py). The fitted aperture delay is resolved to the width of the delays that give the lowest code error, 10 ps at tt, 40 ps at slow (0.561 to 0.601 ns) and 24 ps at fast (scratch runs of the convert bench on revision 0f44c52, extracted slice).
 
@@ -273,19 +273,19 @@ Timing
      - Value
      - Source
    * - Aperture delay, clk pin to effective sample
-     - 0.166 to 0.581 ns (0.253 at tt), 0.6 max
+     - 0.166 to 0.457 ns (0.253 at tt), 0.6 max
      - convert bench, extracted
    * - Slice clock to comparator decision, 2 mV, slow
-     - 0.330 / 0.359 ns at -40 / 105 C, 0.9 max
+     - 0.356 / 0.392 ns at -40 / 105 C, 0.9 max
      - resolve bench, extracted
    * - Slice clock to clocked devices, slow
-     - 0.187 / 0.184 ns, 0.25 max
+     - 0.190 / 0.188 ns, 0.25 max
      - resolve bench, extracted
    * - q earliest change after the slice clock
-     - 0.331 ns
+     - 0.352 ns
      - energy bench, fast, extracted
    * - q latest settling after the slice clock
-     - 1.337 ns, 1.5 max
+     - 1.399 ns, 1.5 max
      - resolve bench, slow, -40 C, extracted
    * - Clock spine, clk pin to slice clock
      - 0.051 to 0.117 ns
@@ -294,7 +294,7 @@ Timing
      - 5 rising edges of clk
      - rtl/decoder.sv
 
-q changes within its window after each rising edge of clk and is captured by the decoder on the next rising edge. The decoder's input delays are the window plus the spine: 0.382 ns earliest and 1.454 ns latest from the clk pin (flow/decoder.sdc). code[5:0] holds the ones count of the q captured LATENCY rising edges earlier. rst_n clears the pipeline synchronously, and code reads 0 for the edges after its release until the first captured q comes through.
+q changes within its window after each rising edge of clk and is captured by the decoder on the next rising edge. The decoder's input delays are the window plus the spine: 0.403 ns earliest and 1.516 ns latest from the clk pin (flow/decoder.sdc). code[5:0] holds the ones count of the q captured LATENCY rising edges earlier. rst_n clears the pipeline synchronously, and code reads 0 for the edges after its release until the first captured q comes through.
 
 Calibration
 -----------
@@ -321,16 +321,16 @@ Power
      - 3.35 mW
      - buffer bench, tt, schematic
    * - Slices and clock spine, 15 enabled
-     - 1.15 mW
+     - 1.24 mW
      - analog total less buffer and ladder
    * - Analog total, tt, 500 MS/s
-     - 4.50 mW
+     - 4.59 mW
      - power bench, extracted
    * - Decoder, typical, 500 MHz
      - 9.86 mW
      - flow bench, routed decoder, every q bit toggling in half the cycles
 
-An enabled slice takes 187.7 fJ a cycle and a disabled one 3.4 fJ at fast and 105 C (energy bench, extracted). Of the decoder's 9.86 mW, 7.33 mW is its clock tree and the clock pins of its 124 registers, which no input activity changes.
+An enabled slice takes 203.8 fJ a cycle and a disabled one 3.4 fJ at fast and 105 C (energy bench, extracted). Of the decoder's 9.86 mW, 7.33 mW is its clock tree and the clock pins of its 124 registers, which no input activity changes.
 
 Area
 ----
@@ -370,7 +370,7 @@ The comparator noise is an estimate, because ngspice has no periodic noise analy
 Plots
 -----
 
-The plots are drawn by ``make plots RUNS=...`` from the run folders of the CI run named above (revision 08269f9).
+The plots are drawn by ``make plots RUNS=...`` from the run folders of the runs named above (ramp plots from revision ff24d0b, the others from the CI run of revision 1d92a1c).
 
 .. list-table::
    :header-rows: 1

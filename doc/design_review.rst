@@ -158,12 +158,12 @@ Findings F to J concern the extracted slice and the sign-off runs as they stood,
      - The latch's source nodes are reset by nothing. At the end of reset they sit at 0.64 V at slow, 0.88 V at tt and 1.08 V at fast and differ by 4.2, 2.0 and 1.2 mV with the sign of the last decision, so the decisions alternate with a constant overdrive and the slow ramp reverses.
      - high
      - An equaliser across the two source nodes in reset, strong at slow, and a memory row (trip point after a 1 less that after a 0, at most 0.5 mV in magnitude at every corner). As built, a pull-up of each node to vdd in reset, because no equaliser cleared the memory at slow.
-     - The memory bench and its row comparator_memory in the slice's configuration, with the planted fault tests/faults/no_source_pullup.patch, in the CI run named in the README: @MEMORY@. ramp_monotone and model_agreement at slow in the same run: @RAMPSLOW@. Design failures, Comparator memory of its last decision, gives the equalisers tried.
+     - The memory bench and its row comparator_memory in the slice's configuration, with the planted fault tests/faults/no_source_pullup.patch: memory 0.015, 0.103 and 0.029 mV at tt, slow and fast (`signoff run signoff/slice.toml` of revision ff24d0b), 15.32 mV at slow with the fault. ramp_monotone and model_agreement at slow: 0 and 0 reversals and 100 and 99% agreement (ramp runs of revision ff24d0b), against 31 and 24 and 67 and 70% before. Design failures, Comparator memory of its last decision, gives the equalisers tried.
    * - G
      - CI took 96 minutes on 8 cores and about 35,700 s of CPU, against the 120 minutes past which a run does not land. The six ramp runs of 3,200 to 4,000 s set its length.
      - high
      - CI at most 45 minutes on 8 cores and 20,000 s of CPU, planned as a table of runs by cycles and measured cost a cycle, with the trip search on a short deck.
-     - The table of runs in the README (Verification) and the wall time of the clean-clone CI run named there. Each bench's time-out follows from its row. Open: that run (revision 08269f9) took 1 h 21 min and 28,527 s of CPU, because the six ramp runs keep gear at 1e-4 (2,946 to 3,374 s each).
+     - The table of runs in the README (Verification) and the wall time of the clean-clone CI run named there. Each bench's time-out follows from its row. Open: the CI run of revision 08269f9 took 1 h 21 min and 28,527 s of CPU, because the six ramp runs keep gear at 1e-4 (2,946 to 3,374 s each). With the redrawn slice the ramp's short deck runs the sparse solver (2,635 to 2,735 s a ramp run), and no whole clean-clone run of the final revision was timed.
    * - H
      - A search step's input might not be settled at slow, where the selected trip points moved by up to 27 mV from calibration.
      - high
@@ -183,12 +183,12 @@ Findings F to J concern the extracted slice and the sign-off runs as they stood,
      - A pull-up of the latch's source nodes to vdd moves more charge at every corner and raises the kick, at fast the tap peak from 2.0 to about 2.4 mV.
      - high
      - An equaliser, not a pull-up. A pull-up only if the kick rows hold at fast and slow.
-     - Open until the equaliser is built. Kickback at fast and slow (kickback_peak, line_kick) and the memory row will cover it.
+     - Kickback in the CI run of revision 1d92a1c, with the pull-ups that replaced the equaliser: tap peak 2.11 mV at fast and 0.80 mV at slow (2.03 and 0.75 mV before), residual 0.143 and 0.071 mV, signal-line kick 8.04 and 2.32 mV (7.58 and 2.38 mV before). kickback_peak and kickback_settled hold. line_kick stays open in signoff/pending, with the pull-ups recorded as an attempt.
    * - 16
      - At a copy drift of 2 mV sigma the 15 selected copies all stay within 4 mV only about half the time, so ramp_drift cannot hold.
      - high
      - No separate sigma row. ramp_drift and model_yield hold the drift; the latch and clocked NMOS are widened only for what remains after the memory and search fixes.
-     - Open. ramp_drift and model_yield (pending), and the offset bench's printed sigma, after the comparator work.
+     - Open. With the memory gone, the model bench of the CI run of revision 1d92a1c prints each copy's move at slow with a sigma of 4.51 and 4.18 mV about its fit on the offset (slopes 0.21 and 0.14) and 1.37 and 1.42 mV at fast. ramp_drift (12.58 and 12.34 mV at slow) and model_yield (83.4 and 87.3% at slow) stay in signoff/pending. The latch and clocked NMOS at twice the width with the driver doubled brought the memory back (7.69 mV at slow, scratch netlist) and was not kept.
    * - 17
      - The CPU limits of the benches did not add up: a ramp run with its search on the whole circuit needs at least about 233 cycles, and the kickback bench about 45 cycles for each of three conditions.
      - high
@@ -198,7 +198,7 @@ Findings F to J concern the extracted slice and the sign-off runs as they stood,
      - The convert bench fails an aperture outside 0 to 0.6 ns, and slow measures 0.58 ns, so a wider latch (0.68 ns) breaks the bound.
      - medium
      - The bound stays, because it catches a swapped edge. The aperture budget is 0.55 ns at slow, and a device added on the comparator clock is paid for by the clock driver.
-     - Convert at slow (aperture_ns). The slow figure, 0.581 ns, is above the 0.55 ns budget and within the 0.6 ns bound; the comparator work re-measures it.
+     - Convert at slow (aperture_ns) in the CI run of revision 1d92a1c: 0.457 ns with the pull-ups, within the 0.55 ns budget (0.581 ns before, when the decisions lagged the input through the memory). The pull-ups load clkc by their gates and 0.45 fF of wiring, and no driver change was needed.
    * - 19
      - A reduced-rate mode at a quarter of ibias would leave about 18 uA of ladder current uncorrected by the replicas and move the end taps by about 6.5 mV.
      - medium

@@ -130,7 +130,7 @@ Decoder not restarted in a second transient
    ivlng runs its compiled decoder once in a process. A second transient, or a second circuit with d_cosim, is refused ('This VVP simulation has already run and can not be reused') and ngspice then hangs or counts nothing (tests/test_two_transients.py). The decoder therefore cannot be reset again in a second transient of one circuit. Fix: the search and calibration loads carry no decoder, and the conversion load carries it from its own first transient, with the decoder reset at its start.
 
 Reversals at slow
-   At slow the ramp gave 7 code reversals at seed 1 and 2 at seed 2, none at tt and fast (schematic, clean-clone run of revision 1e4b420). Each is one sample at which a slice that had just tripped with a few mV of overdrive reads 0 again and then 1, and the slow runs count 70 and 74 decisions not settled when read (1.25 ns after the edge). On the extracted slice (clean-clone run of revision 25bfa09) the reversals are 30 and 23 at slow and 1 at tt seed 1, with 209 and 221 decisions not settled 1.25 ns after the edge and 413 and 434 that change after it. A resolve run at slow and -40 C on the extracted slice with the latch nodes probed shows the decision path at 2 mV of overdrive: the comparator output crosses half the supply 0.33 ns after the slice clock, the set pulse of the output latch 0.42 ns later, the latch node 0.10 ns after that and q 0.13 ns after that. With the comparator's reset and equalising PMOS at twice the width (on the extracted netlist in a scratch copy, not drawn) the ramp at slow gave no reversal at seed 2 (23 before), with 200 decisions not settled and 320 changing late, and stopped at seed 1 on 'timestep too small'. A decision therefore depends on how completely the comparator was reset after the one before it. Open.
+   At slow the ramp gave 7 code reversals at seed 1 and 2 at seed 2, none at tt and fast (schematic, clean-clone run of revision 1e4b420). Each is one sample at which a slice that had just tripped with a few mV of overdrive reads 0 again and then 1, and the slow runs count 70 and 74 decisions not settled when read (1.25 ns after the edge). On the extracted slice (clean-clone run of revision 25bfa09) the reversals are 30 and 23 at slow and 1 at tt seed 1, with 209 and 221 decisions not settled 1.25 ns after the edge and 413 and 434 that change after it. A resolve run at slow and -40 C on the extracted slice with the latch nodes probed shows the decision path at 2 mV of overdrive: the comparator output crosses half the supply 0.33 ns after the slice clock, the set pulse of the output latch 0.42 ns later, the latch node 0.10 ns after that and q 0.13 ns after that. With the comparator's reset and equalising PMOS at twice the width (on the extracted netlist in a scratch copy, not drawn) the ramp at slow gave no reversal at seed 2 (23 before), with 200 decisions not settled and 320 changing late, and stopped at seed 1 on 'timestep too small'. A decision therefore depends on how completely the comparator was reset after the one before it. Fix: the latch's source nodes are pulled to vdd in reset (Comparator memory of its last decision). The ramp at slow on the redrawn slice then gives 0 and 0 reversals (ramp runs of revision ff24d0b).
 
 Drift above 4 mV
    With the selection made at 1.2 V and 27 C and held at the corner, the selected trip points moved by up to 8.75 and 11.75 mV at slow and 4.75 and 5.25 mV at fast, and by 0.75 mV at most at tt (schematic, clean-clone run of revision 1e4b420), against 4 mV. On the extracted slice (revision 25bfa09) they moved by 27.25 and 19.75 mV at slow, 6.25 and 4.75 mV at fast and 1.25 and 0.75 mV at tt. At slow nearly all move down (-1.25 to -27.25 mV at seed 1, largest at tap 1), and the corner search extends its brackets 20 and 21 times. Attempts:
@@ -141,7 +141,7 @@ Drift above 4 mV
 
    4. The latch NMOS and the clocked switches at twice the width with the clock driver doubled, on the extracted netlist of the slice with the pull-ups (revision 8291d40, scratch copy, not drawn). The source nodes then carry twice the capacitance, and the memory at slow came back to 7.69 mV with the 0.5 um pull-ups and 3.25 mV with 1 um pull-ups, and the resolve bench at slow found no q transition after the 2 mV decision at either temperature. Not kept, and no ramp run was made on it.
 
-   The cause of the slow moves was the comparator's memory of its last decision, not the settling of a search step (Search step against the comparator's memory, below). With the pull-ups on the source nodes (Comparator memory of its last decision) the ramp at slow, on the extracted netlist with the pull-ups and the old 0.3 um keepers (scratch run), gave 12.58 and 14.86 mV at seeds 1 and 2, with moves of both signs from -12.58 to +9.77 mV (seed 1), no reversal, a model agreement of 99 and 100% and a code difference of 1 and 0.
+   The cause of the slow moves was the comparator's memory of its last decision, not the settling of a search step (Search step against the comparator's memory, below). With the pull-ups on the source nodes (Comparator memory of its last decision) the ramp at slow, on the extracted netlist with the pull-ups and the old 0.3 um keepers (scratch run), gave 12.58 and 14.86 mV at seeds 1 and 2, with moves of both signs from -12.58 to +9.77 mV (seed 1), no reversal, a model agreement of 99 and 100% and a code difference of 1 and 0. Drawn, with the 0.5 um keepers (ramp runs of revision ff24d0b), the drift is 12.58 and 12.34 mV at slow, 2.74 and 2.96 mV at fast and 1.07 and 0.63 mV at tt. Open at slow.
 
 Search step against the comparator's memory
    Each step of the trip search sets the input 0.75 ns before the clock edge (0.625 periods after the edge before) and reads the decision just before the edge after. The question was whether the signal lines, the ladder taps or the comparator's inner nodes still carry the step at -40 C. Scratch runs of flash_core on the extracted slice answered it, at seed 1 of the corner's mismatch, with copy 0 of every tap enabled and the ramp bench's fine load (relative tolerance 3e-4). The step runs held the input and stepped it as the search does, by 4 mV and 2 mV bisection steps, a 31.25 mV move to the next tap, a 172 mV jump to the top tap, the low cycle (470 mV down) and the return to tap 1, each held 10 to 50 cycles (149 cycles at slow and 149 at tt). Each deviation below is the node's value at the comparator's sampling instant of the first edge after the change, less its value at the same instant at the end of the hold. The lines and taps are read where the comparator clock (clkc) of the tap-8 slice crosses half the supply, 0.50 ns after the clock pin at slow and 0.31 ns at tt, which is 1.25 ns and 1.06 ns after the input change. The inner nodes of the slices of taps 1, 8 and 15 are read at the start of their evaluation (clkc at a tenth of the supply).
@@ -179,13 +179,13 @@ Search step against the comparator's memory
 
    With the input held, the decisions alternate 1010 on every cycle over a band from the trip point after a 0 to that after a 1. The band is 9.75 to 13.5 mV wide at 27 C and 31 to 35 mV, about one LSB, at slow, so a held step does not give a single trip point there. The search reads the lower edge of that band. The band widens downward at tap 1 and upward at tap 8, so the search's trip point moves by -28.75 mV at tap 1 and -3.25 mV at tap 8, close to the largest move of the sign-off run, -27.25 mV at tap 1 of seed 1 (on its selected copy, which need not be copy 0). Setting the input 1.0 ns before the edge changed no trip point by more than one 0.25 mV step, in agreement with the scratch ramp run of attempt 3 of Drift above 4 mV. The drift at slow is therefore the comparator's own memory (section Reversals at slow), and the input path has no share in it above 0.02 mV.
 
-   The search's timing is kept. A step needs one cycle, and holding it longer settles nothing further. The input must not be moved earlier than 0.75 ns before the edge. At slow it is already changed while clkc of the cycle before is still high, and in the step run the outputs of that cycle's decisions came 0.9 of the supply apart only 0.78 to 1.24 ns after its edge, so an earlier change can reach a marginal decision of the probe before. The circuit is left as it is for the comparator's reset work. Open.
+   The search's timing is kept. A step needs one cycle, and holding it longer settles nothing further. The input must not be moved earlier than 0.75 ns before the edge. At slow it is already changed while clkc of the cycle before is still high, and in the step run the outputs of that cycle's decisions came 0.9 of the supply apart only 0.78 to 1.24 ns after its edge, so an earlier change can reach a marginal decision of the probe before. The memory itself was removed by the pull-ups of the latch's source nodes (Comparator memory of its last decision).
 
 KLU stopped the ramp bench at its first operating point
    With ``.option klu`` (about 10% less time a cycle at slow), a trial run of the ramp bench stopped on a singular-matrix warning at a noise node (#noi) of the PSP devices in the first operating-point attempt, which ngspice then solves by gmin stepping as it does with the default solver. Fix: the bench let that warning alone through, and every other singular matrix still stopped the run. On the extracted slice the same first attempt names a latch node (xlatch_reset_pulse, xlatch_state of slice 0), and the clean-clone run of revision 895acd8 lost both ramp runs at tt on it. Fix: a singular matrix is let through wherever it stands only when the next line starts gmin stepping and the stepping completes (spice.Screen); any other stops the run.
 
 Operating points of the drawn slice with KLU
-   With the slice drawn with the source pull-ups (revision 8291d40), the operating points of the ramp bench's loads failed at tt seed 2 and at slow seeds 1 and 2: gmin and source stepping failed on singular matrices (latch and noise nodes of slice 59, a tap, a slice input) and the transient operating point stopped on a timestep too small, and the fast run of seed 2 stopped 87 ns into its transient on a timestep too small. The devices of that netlist are those of a scratch copy of the earlier extracted slice with the pull-ups and keepers added, whose four runs at tt and slow passed; only the extracted capacitances differ, so the failures follow KLU's ordering and pivots. Neither iteration limits of 500 and 50 steps (itl1, itl6), nor a 1 TOhm shunt at every node, nor a nodeset of every output latch helped. Fix: both loads of the ramp bench use the default sparse solver, with which all four runs at tt and slow passed their operating points without a singular matrix. The nodesets are kept, so that no enabled latch starts at its metastable point. ngspice's own stepping can also start without a singular matrix before it, when the first attempt does not converge, and then meet singular steps; such a stepping is judged by whether it completes (spice.Screen, tests/test_ramp.py). The kickback, convert and power decks passed their operating points with KLU on the drawn slice at every corner.
+   With the slice drawn with the source pull-ups (revision 8291d40), the operating points of the ramp bench's loads failed at tt seed 2 and at slow seeds 1 and 2: gmin and source stepping failed on singular matrices (latch and noise nodes of slice 59, a tap, a slice input) and the transient operating point stopped on a timestep too small, and the fast run of seed 2 stopped 87 ns into its transient on a timestep too small. The devices of that netlist are those of a scratch copy of the earlier extracted slice with the pull-ups and keepers added, whose four runs at tt and slow passed; only the extracted capacitances differ, so the failures follow KLU's ordering and pivots. Neither iteration limits of 500 and 50 steps (itl1, itl6), nor a 1 TOhm shunt at every node, nor a nodeset of every output latch helped. With the default sparse solver in both loads all six short decks passed their operating points without a singular matrix, but in the clean-clone CI run of revision 1d92a1c the whole circuit's first transient at slow seed 2 (-40 C) failed its operating point, its transient fallback included. The same deck, loaded alone with every slice enabled, converged at once by dynamic gmin stepping with KLU and needed the transient fallback with the sparse solver. Fix: the short deck runs the sparse solver and the whole circuit KLU, as it did before the redraw. The nodesets are kept, so that no enabled latch starts at its metastable point. ngspice's own stepping can also start without a singular matrix before it, when the first attempt does not converge, and then meet singular steps; such a stepping is judged by whether it completes (spice.Screen, tests/test_ramp.py). The kickback, convert and power decks passed their operating points with KLU on the drawn slice at every corner.
 
 Operating point at -40 C found only by the transient fallback
    With the trip search on the short deck, the whole circuit is loaded a second time at the corner. At slow seed 1 its first operating point found a singular matrix at xlatch_state of slice 0, every gmin and source stepping failed, and ngspice then solved it by its transient operating point ('Transient op finished successfully'). The bench stopped on the warning (ramp bench at slow on revision 5477770). Fix: spice.Screen lets the warning through when the search ends in any of ngspice's solutions (gmin stepping, source stepping or the transient operating point), and stops the run otherwise.
@@ -296,4 +296,4 @@ Fault aimed at the model yield
    A clocked switch of 2.5 um in place of 3 um on the minus side, in both schematic and layout, moved the offset mean to 13.2 and 16.3 mV and the model yield at tt to 83.1 and 51.9% (scratch runs). A planted fault must turn a passing item into a failing one, and the yield row already misses at slow, so that slip cannot be caught by it and is not an entry. The circuit fault is instead the input devices at minimum length, caught by the offset bench (11.9 and 16.2 mV against 15 mV), which also lowers the model yield at tt to 99.7 and 91.2% (scratch runs).
 
 Model codes two above the ramp's at slow
-   The first clean-clone run with the model comparison (revision 6e98cb6, extracted slice) gave a largest difference of 2 codes at slow at both seeds, where one was expected, and a match of 58 and 62%. On the rising ramp at slow, slices read 1 on one sample and 0 on the next with more overdrive (seed 1, samples 35 and 36: taps 5 and 6 at 27 and 7 mV above their corner trip points), so the transistors' code falls one or two below the model's on every other sample. The model takes the trip points bisected at the corner and holds no memory of the previous decision. The cause is that of Reversals at slow. Open, on the pending list with the run's figures.
+   The first clean-clone run with the model comparison (revision 6e98cb6, extracted slice) gave a largest difference of 2 codes at slow at both seeds, where one was expected, and a match of 58 and 62%. On the rising ramp at slow, slices read 1 on one sample and 0 on the next with more overdrive (seed 1, samples 35 and 36: taps 5 and 6 at 27 and 7 mV above their corner trip points), so the transistors' code falls one or two below the model's on every other sample. The model takes the trip points bisected at the corner and holds no memory of the previous decision. The cause is that of Reversals at slow. With the pull-ups of the latch's source nodes the largest difference at slow is 0 and 1 and the agreement 100 and 99% (ramp runs of revision ff24d0b).

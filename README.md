@@ -61,35 +61,36 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-The core's figures below come from one `make check` of revision 08269f9 on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only, 50 devices and 157 coupling capacitors, as in each run's cells.spice), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. That run took 1 h 21 min of wall time on eight cores (Verification). The circuits and layout are those of revision 25bfa09. Against the CI run of revision b76c1cf every figure but the CPU times is the same except the kickback's, which moved with its trapezoidal integration (the paragraph below the table).
+The core's figures below come from two sets of runs of the extracted slice drawn with the source pull-ups (circuits and layout of revision 8291d40), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench but the ramp comes from `make check` of revision 1d92a1c on a clean clone with an empty HOME (build/signoff/gieflashselect/spec). That run was stopped after 57 minutes, when every other bench had finished, because its ramp run at slow seed 2 had failed on the operating point of the whole circuit with the sparse solver (Design failures, Operating points of the drawn slice). The ramp rows come from `signoff sim signoff/gieflashselect.toml ramp --corner tt,slow,fast --samples 2` of revision ff24d0b, which changes only the ramp bench's solver of the whole circuit back to KLU. Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| convert_typical, convert_corners | convert.enob (bit) | 3.6 min | 3.95 | 3.81 | 3.90 |
-| convert_error | convert.max_error_codes | 1 max | 0 | 1 | 0 |
-|  | convert.aperture_ns | 0 to 0.6 | 0.253 | 0.581 | 0.166 |
-| kickback_peak | kickback.peak_mv | 3 max | 1.29 | 0.75 | 2.03 |
-| kickback_settled | kickback.residual_mv | 0.5 max | 0.075 | 0.071 | 0.133 |
-| line_kick | kickback.line_cm_15_mv | 2 max | 4.96 (open) | 2.38 (open) | 7.58 (open) |
-|  | kickback.line_cm_60_mv |  | 19.76 | 9.56 | 30.82 |
-| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max |  | 0.330 / 0.359 |  |
-| gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max |  | 0.187 / 0.184 |  |
-| q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max |  | 1.337 / 1.308 |  |
-| disabled_energy | energy.disabled_pct | 5 max |  |  | 1.80 |
-| analog_power | power.analog_mw | 7.5 max | 4.51 |  |  |
-| comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 11.3 / 12.6 |  |  |
+| convert_typical, convert_corners | convert.enob (bit) | 3.6 min | 3.91 | 3.90 | 3.90 |
+| convert_error | convert.max_error_codes | 1 max | 1 | 1 | 0 |
+|  | convert.aperture_ns | 0 to 0.6 | 0.253 | 0.457 | 0.166 |
+| kickback_peak | kickback.peak_mv | 3 max | 1.35 | 0.80 | 2.11 |
+| kickback_settled | kickback.residual_mv | 0.5 max | 0.081 | 0.071 | 0.143 |
+| line_kick | kickback.line_cm_15_mv | 2 max | 4.86 (open) | 2.32 (open) | 8.04 (open) |
+|  | kickback.line_cm_60_mv |  | 20.15 | 9.44 | 31.42 |
+| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max |  | 0.356 / 0.392 |  |
+| gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max |  | 0.190 / 0.188 |  |
+| q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max |  | 1.399 / 1.368 |  |
+| disabled_energy | energy.disabled_pct | 5 max |  |  | 1.67 |
+| analog_power | power.analog_mw | 7.5 max | 4.59 |  |  |
+| comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 10.7 / 12.0 |  |  |
 | ramp_codes | ramp.codes_seen, seeds 1 / 2 | 16 min | 16 / 16 | 16 / 16 | 16 / 16 |
-| model_agreement | ramp.model_match_pct, seeds 1 / 2 | 97 min | 100 / 100 | 67 / 70 (open) | 100 / 100 |
-| model_code_difference | ramp.model_max_code_diff, seeds 1 / 2 | 1 max | 0 / 0 | 2 / 1 (open) | 0 / 0 |
-| model_yield | model.yield_pct, seeds 1 / 2 | 90 min | 99.9 / 99.2 | 94.2 / 84.0 (open) | 99.8 / 99.6 |
-| nyquist_enob (stretch) | model.enob_nyquist_p10 (bit), seeds 1 / 2 | 3.5 min | 3.84 / 3.81 | 3.68 / 3.62 | 3.85 / 3.82 |
-|  | model.inl_p90_lsb, seeds 1 / 2 |  | 0.395 / 0.432 | 0.551 / 0.631 | 0.394 / 0.428 |
-|  | model.cpu_s, seeds 1 / 2 |  | 224 / 218 | 492 / 424 | 415 / 405 |
-| ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 0 / 0 | 31 / 24 (open) | 0 / 0 |
-| ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 0.55 / 0.59 | 24.63 / 16.38 (open) | 4.71 / 3.76 (open) |
-|  | ramp.selected_error_max_mv, seeds 1 / 2 |  | 12.04 / 10.45 | 11.53 / 14.54 | 11.47 / 10.50 |
-|  | ramp.cycles, seeds 1 / 2 |  | 213 / 221 | 245 / 237 | 213 / 221 |
-|  | ramp.cpu_s, seeds 1 / 2 |  | 2,946 / 3,065 | 3,374 / 3,200 | 3,049 / 3,082 |
+| model_agreement | ramp.model_match_pct, seeds 1 / 2 | 97 min | 100 / 100 | 100 / 99 | 99 / 100 |
+| model_code_difference | ramp.model_max_code_diff, seeds 1 / 2 | 1 max | 0 / 0 | 0 / 1 | 1 / 0 |
+| model_yield | model.yield_pct, seeds 1 / 2 | 90 min | 100 / 99.6 | 83.4 / 87.3 (open) | 99.7 / 99.5 |
+| nyquist_enob (stretch) | model.enob_nyquist_p10 (bit), seeds 1 / 2 | 3.5 min | 3.84 / 3.81 | 3.62 / 3.64 | 3.84 / 3.81 |
+|  | model.inl_p90_lsb, seeds 1 / 2 |  | 0.412 / 0.429 | 0.623 / 0.603 | 0.414 / 0.443 |
+|  | model.drift_sigma_mv, model.drift_slope, seeds 1 / 2 |  | 0 | 4.51, 0.21 / 4.18, 0.14 | 1.37, -0.03 / 1.42, -0.02 |
+|  | model.cpu_s, seeds 1 / 2 |  | 211 / 186 | 495 / 482 | 350 / 370 |
+| ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 0 / 0 | 0 / 0 | 0 / 0 |
+| ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 1.07 / 0.63 | 12.58 / 12.34 (open) | 2.74 / 2.96 |
+|  | ramp.selected_error_max_mv, seeds 1 / 2 |  | 6.36 / 12.05 | 6.87 / 11.02 | 3.87 / 13.07 |
+|  | ramp.cycles, seeds 1 / 2 |  | 221 / 229 | 221 / 229 | 221 / 221 |
+|  | ramp.cpu_s, seeds 1 / 2 |  | 2,651 / 2,731 | 2,635 / 2,735 | 2,701 / 2,680 |
 | buffer_end_tap | buffer.end_tap_error_mv | 0.5 max | 0.054 | 0.109 | 0.142 |
 | buffer_gain | buffer.gain | 0.95 min | 0.978 | 0.975 | 0.978 |
 | buffer_headroom | buffer.headroom_v | 0.2 min | 0.460 | 0.250 | 0.695 |
@@ -97,12 +98,14 @@ The core's figures below come from one `make check` of revision 08269f9 on a cle
 | decoder_bench, decoder_vectors | decoder.failures, decoder.checked_vectors | 0 max, 10,000 min | 0, 13,037 |  |  |
 | decoder_reset | decoder.unknown_outputs | 0 max | 0 |  |  |
 | decoder_route | flow.route_violations | 0 max | 0 |  |  |
-| decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.187, 0.121 |  |  |
+| decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.168, 0.123 |  |  |
 | decoder_power (stretch) | flow.power_mw |  | 9.86 |  |  |
 
-The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 213 to 221 cycles at tt and fast and 237 to 245 at slow, of which 38 to 62 are on the short deck. Both of its loads run gear integration at a relative tolerance of 1e-4, because trapezoidal integration moved the calibration trip points by up to 2 mV and lowered the model agreement (Design failures, section Trapezoidal integration in the ramp bench). The kickback and convert decks integrate trapezoidally at 1e-4 at every corner. The convert figures and codes are those of gear. The kickback's tap peak moved from 1.24, 0.75 and 2.00 mV to 1.29, 0.75 and 2.03 mV and its residual from 0.077, 0.069 and 0.130 mV to 0.075, 0.071 and 0.133 mV (tt, slow, fast), closer to scratch runs at gear 5e-5, which read 1.30 and 2.03 mV of peak at tt and fast (the tt tap blocks had run at 3e-4 before). line_cm_15_mv moved from 4.84, 2.46 and 7.57 mV to 4.96, 2.38 and 7.58 mV, against 5.03, 2.61 and 7.85 mV at gear 5e-5. kickback.line_cm_60_mv, which judges no row, is printed again, 19.76, 9.56 and 30.82 mV (19.2, 9.54 and 30.0 mV in the CI run of revision b3b86f7).
+The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 221 to 229 cycles, of which 46 to 54 are on the short deck. Both of its loads run gear integration at a relative tolerance of 1e-4 (Design failures, section Trapezoidal integration in the ramp bench), the short deck on the sparse solver and the whole circuit on KLU, where each load's operating points converge on the redrawn slice. The model bench prints each copy's move from 1.2 V and 27 C to the corner as model.drift_sigma_mv (the spread left about the fit on the copy's offset) and model.drift_slope.
 
-The same benches on the schematic of the slice (clean-clone run of revision 1e4b420) gave 0 reversals at tt, 7 and 2 at slow, a drift of 0.75 / 0.25, 8.75 / 11.75 and 4.75 / 5.25 mV, an aperture of 0.500 ns at slow and a signal-line kick of 4.99, 2.78 and 7.61 mV. Extraction therefore costs 0.08 ns of aperture at slow, and at slow the ramp's decisions: the extracted runs count 209 and 221 decisions not settled 1.25 ns after the edge and 413 to 434 that change after it, and nearly every selected trip point moves down at the corner (Design failures, sections Reversals at slow and Drift above 4 mV).
+Against the last CI run before the pull-ups (revision 08269f9, the same benches on the slice without them) the slow corner changed most: code reversals 31 and 24 to 0 and 0, model agreement 67 and 70% to 100 and 99%, the largest model code difference 2 and 1 to 0 and 1, the drift 24.63 and 16.38 mV to 12.58 and 12.34 mV, and the aperture 0.581 to 0.457 ns. The model yield at slow went from 94.2 and 84.0% to 83.4 and 87.3%, because the drift left is each copy's offset moving with supply and temperature, which the pull-ups do not touch. The tap kick rose from 1.29, 0.75 and 2.03 mV to 1.35, 0.80 and 2.11 mV (tt, slow, fast) and the signal-line kick from 4.96, 2.38 and 7.58 mV to 4.86, 2.32 and 8.04 mV, and q settles 0.06 ns later at slow, since a 2 mV decision no longer borrows overdrive from the decision before it (Design failures, Resolve time without the memory). The ENOB at tt fell from 3.95 to 3.91 bit with one code of error.
+
+The same benches on the schematic of the slice without the pull-ups (clean-clone run of revision 1e4b420) gave 0 reversals at tt, 7 and 2 at slow, a drift of 0.75 / 0.25, 8.75 / 11.75 and 4.75 / 5.25 mV, an aperture of 0.500 ns at slow and a signal-line kick of 4.99, 2.78 and 7.61 mV.
 
 The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone by signoff/slice.toml: DRC, LVS, extraction, the decision and memory rows, and two planted faults. The memory bench (benches/memory.sp) bisects the trip point of a slice after a decision of 1 and after a decision of 0, each held for its cycle, with the decision before taken strong (30 mV) or marginal (0.5 mV past its own trip point), and prints the largest magnitude of the difference.
 
@@ -110,14 +113,14 @@ The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone 
 |---|---|---|
 | size | 29.19 x 10.00 um | `make layout` |
 | wiring | 43.2 fF (outp 5.6, outn 5.6, clkc 4.2, sourcep 1.9, sourcen 1.9) | `signoff extract signoff/slice.toml slice`, revision 8291d40 |
-| decision.delay_ns, tt / slow / fast | 0.258 / 0.362 / 0.313 (0.9 max) | `signoff run signoff/slice.toml`, CI run above |
+| decision.delay_ns, tt / slow / fast | 0.258 / 0.362 / 0.313 (0.9 max) | `signoff run signoff/slice.toml`, revision ff24d0b |
 | memory.memory_mv, tt / slow / fast | 0.015 / 0.103 / 0.029 (0.5 max) | same |
 | memory.memory_mv with the planted fault, tt / slow / fast | 2.75 / 15.32 / 1.39 | same |
-| resolve trip point at tap 8, slow, -40 / 105 C | -0.02 / 0.06 mV | resolve bench, CI run above |
+| resolve trip point at tap 8, slow, -40 / 105 C | -0.02 / 0.06 mV | resolve bench, CI run of revision 1d92a1c |
 
 Before the pull-ups of the latch's source nodes the memory was 2.72, 15.03 and 1.38 mV (memory bench on the extracted slice of revision 590767f). An equaliser across the two nodes left 3 to 6 mV at slow, so each node is pulled to vdd in reset by a second finger of the output's reset PMOS (Design failures, Comparator memory of its last decision).
 
-The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the clean-clone CI run of revision 08269f9 on the extracted slice (`make plots RUNS=...`).
+The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the runs named under Results (ramp plots from the ramp runs of revision ff24d0b, the others from the CI run of revision 1d92a1c), on the extracted slice (`make plots RUNS=...`, with RUNS a folder linking both runs' bench folders).
 
 | Plot | Contents |
 |---|---|
@@ -127,35 +130,36 @@ The plots in doc/ other than the slice layout are drawn by `make plots` from the
 | kickback_lines.png | common-mode kick of the signal lines against their level before each edge, 15 slices firing |
 | model_dies.png | share of model dies within an INL and an ENOB at each corner and seed, the 90% points and the limits 0.6 LSB and 3.6 bit |
 
-The q window of the extracted slice is 0.331 ns (earliest change of q after the clock edge, energy bench, fast) to 1.337 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both from the run above. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). Every open item, with its reason, is in signoff/pending.
+The q window of the extracted slice is 0.352 ns (earliest change of q after the clock edge, energy bench, fast) to 1.399 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both from the CI run of revision 1d92a1c. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). Every open item, with its reason, is in signoff/pending.
 
-The model (gieflashselect/model.py) takes its parameters from the model bench (gieflashselect/characterisation.py), which simulates at the corner and seed of its run: 24 copies of the input buffer with its ladder and 24 ladders alone with mismatch, 40 extracted slices at the buffered common mode (offset, drift from 1.2 V and 27 C, clock skew), a .noise run of the comparator's input devices and a short run of flash_core with 15 slices firing (kick shift). It then runs 1000 dies from a fixed seed. Its noise figure is an estimate, because ngspice has no periodic noise analysis: the input devices' noise integrated from 1 kHz to 5 GHz at their bias point, 0.70 mV rms at tt referred to the input. At slow the model's codes fall away from the ramp's because the slices there decide with a memory of the cycle before (Design failures, Reversals at slow), which the model does not hold.
+The model (gieflashselect/model.py) takes its parameters from the model bench (gieflashselect/characterisation.py), which simulates at the corner and seed of its run: 24 copies of the input buffer with its ladder and 24 ladders alone with mismatch, 40 extracted slices at the buffered common mode (offset, drift from 1.2 V and 27 C, clock skew), a .noise run of the comparator's input devices and a short run of flash_core with 15 slices firing (kick shift). It then runs 1000 dies from a fixed seed. Its noise figure is an estimate, because ngspice has no periodic noise analysis: the input devices' noise integrated from 1 kHz to 5 GHz at their bias point, 0.70 mV rms at tt referred to the input. Before the pull-ups the model's codes fell away from the ramp's at slow, because the slices there decided with a memory of the cycle before, which the model does not hold (Design failures, Reversals at slow).
 
-The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) and from the kit's stock OpenROAD flow (flow/run.sh), all in the run above. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are the q window above plus the clock spine (0.382 and 1.454 ns from the clk pin). The decoder has 833 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.86 mW at typical and 500 MHz with every q bit toggling in half the cycles, 7.33 mW of it in the clock tree and clock pins. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 60 s of CPU and the flow bench 130 s.
+The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) and from the kit's stock OpenROAD flow (flow/run.sh), all in the CI run of revision 1d92a1c. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are the q window above plus the clock spine (0.403 and 1.516 ns from the clk pin). The decoder has 833 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.86 mW at typical and 500 MHz with every q bit toggling in half the cycles, 7.33 mW of it in the clock tree and clock pins. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 56 s of CPU and the flow bench 112 s.
 
-Three planted faults of the core (tests/faults/) were caught in the run above: the unbalanced bottom replica by buffer_end_tap, the dropped carry by decoder_bench, and the comparator input devices at minimum length by comparator_offset, which also lowers the model yield at tt to 91.2% at seed 2 (scratch run of the model bench on the patched copy). The fourth, the narrow clock switch of the slice's layout, is caught by LVS in the slice's configuration, in the same run.
+Three planted faults of the core (tests/faults/) were caught in the CI run of revision 1d92a1c: the unbalanced bottom replica by buffer_end_tap, the dropped carry by decoder_bench, and the comparator input devices at minimum length by comparator_offset, which also lowers the model yield at tt to 91.2% at seed 2 (scratch run of the model bench on the patched copy, before the pull-ups). Two faults of the slice are caught in its own configuration (`signoff run signoff/slice.toml`, revision ff24d0b): the narrow clock switch of the layout by LVS, and the slice without its source pull-ups (schematic and layout) by comparator_memory.
 
 The datasheet is doc/datasheet.rst.
 
 ## Verification
 
-`make check` runs the pytest tests (tests/), then `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml). The core's runs below, with the cycles and CPU that each run printed, come from the clean-clone CI run of revision 08269f9 named under Results. A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice for resolve and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no CPU.
+`make check` runs the pytest tests (tests/), then `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml). The core's runs below, with the cycles and CPU that each run printed, come from the runs named under Results: every bench but the ramp from the clean-clone CI run of revision 1d92a1c, the ramp from the six `signoff sim` runs of revision ff24d0b, which ran together with the slice's `signoff run`. A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice for resolve, two for memory and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with up to eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no cycles.
 
 | Bench | Runs | Cycles a run | CPU a cycle (s) | CPU a run (s) | CPU (s) | Time-out (min) |
 |---|---|---|---|---|---|---|
-| ramp | 6 | 213 to 245 | 13.5 to 14.3 | 2,946 to 3,374 | 18,714 | 80 |
-| kickback | 3 | 157 to 209 | 8.2 to 8.9 | 1,281 to 1,705 | 4,603 | 60 |
-| model | 6 | not counted |  | 218 to 492 | 2,178 | 20 |
-| convert | 3 | 80.5 | 8.7 to 9.9 | 704 to 796 | 2,271 | 30 |
-| power | 1 | 24.25 | 9.4 | 227 | 227 | 10 |
-| offset | 2 | 13.2 | 8.9 to 9.5 | 117 to 125 | 242 | 10 |
-| resolve | 2 | 130.2 | 0.32 to 0.35 | 42 to 46 | 88 | 10 |
-| energy | 1 | 8.2 | 2.2 | 18 | 18 | 10 |
+| ramp | 6 | 221 to 229 | 11.9 to 12.2 | 2,635 to 2,735 | 16,134 | 70 |
+| kickback | 3 | 157 to 209 | 7.2 to 8.1 | 1,124 to 1,611 | 4,205 | 60 |
+| model | 6 | not counted |  | 186 to 495 | 2,093 | 20 |
+| convert | 3 | 80.5 | 8.1 to 9.1 | 649 to 734 | 2,107 | 30 |
+| power | 1 | 24.25 | 8.0 | 195 | 195 | 10 |
+| offset | 2 | 13.2 | 7.5 to 7.9 | 99 to 105 | 203 | 10 |
+| resolve | 2 | 130.2 | 0.36 to 0.41 | 48 to 54 | 101 | 10 |
+| energy | 1 | 8.2 | 2.0 | 17 | 17 | 10 |
 | buffer | 3 | no clock |  | not printed |  | 10 |
-| decoder | 1 | logic only |  | 54 | 54 | 10 |
-| flow | 1 | no simulation |  | 130 | 130 | 20 |
+| decoder | 1 | logic only |  | 56 | 56 | 10 |
+| flow | 1 | no simulation |  | 112 | 112 | 20 |
+| memory (slice) | 3 | 135.2 | 0.30 to 0.31 | 40 to 42 | 123 | 10 |
 
-The kickback CPU is the sum of its line and tap transients. The benches that print it took 28,527 s of CPU in all, and `make check` took 4,871 s (1 h 21 min) of wall time (29,821 s of user and 95 s of system time of CPU for .ci/run and its children, from its own `times`), against 31,614 s and 1 h 29 min in the CI run of revision b76c1cf, where kickback and convert integrated with gear. The plan was at most 20,000 s and 45 minutes, with no run above about 2,000 s. The ramp row misses it: both decks of the ramp bench run gear at 1e-4, because 3e-4 moves trip points by more than the 0.5 mV step of its searches and trapezoidal integration moves calibration trip points by up to 2 mV (Design failures, sections Trip points of the whole circuit at a relative tolerance of 3e-4 and Trapezoidal integration in the ramp bench). Its time-out, 80 minutes, follows from its row. signoff starts the runs in the order of the configuration's rows, the locked rows first, so resolve, kickback, energy and convert take the first workers, and the last ramp run started only when the first kickback run ended, 22 minutes into the sign-off run, and then took 52 minutes.
+The kickback CPU is the sum of its line and tap transients. The core's benches that print it took 25,223 s of CPU in all, against 28,527 s in the CI run of revision 08269f9, and the memory bench of the slice 123 s. The plan was at most 20,000 s and 45 minutes, with no run above about 2,000 s, and the ramp row misses it. Both decks of the ramp bench run gear at 1e-4, because 3e-4 moves trip points by more than the 0.5 mV step of its searches and trapezoidal integration moves calibration trip points by up to 2 mV (Design failures, sections Trip points of the whole circuit at a relative tolerance of 3e-4 and Trapezoidal integration in the ramp bench). Its short deck now runs the sparse solver and its whole circuit KLU, and a run took 11.9 to 12.2 s a cycle with six runs sharing the cores (13.5 to 14.3 s before). Its time-out, 70 minutes, follows from these runs (46 minutes of wall time at most) and is above the 45 minutes of the plan. The wall time of a whole `make check` of the final revision was not measured: the clean-clone run of revision 1d92a1c was stopped at 57 minutes with only its ramp runs unfinished, and the last of them had started 21 minutes into the sign-off run. signoff starts the runs in the order of the configuration's rows, the locked rows first, so resolve, kickback, energy and convert take the first workers.
 
 The cost of a cycle, from the cost bench (`make cost`, signoff/cost/cost.toml: 10 measured cycles of flash_core with the extracted slice after 4 of warm-up, the input stepping over full scale in 10 levels, seed 1, each run in its own load of the corner; the tt run on the working tree before revision 2dbb5e7, the slow run of revision 2dbb5e7), per cycle:
 
