@@ -136,7 +136,7 @@ The model (gieflashselect/model.py) takes its parameters from the model bench (g
 
 The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) and from the kit's stock OpenROAD flow (flow/run.sh), all in the CI run of revision 1d92a1c. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are the q window above plus the clock spine (0.403 and 1.516 ns from the clk pin). The decoder has 833 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.86 mW at typical and 500 MHz with every q bit toggling in half the cycles, 7.33 mW of it in the clock tree and clock pins. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 56 s of CPU and the flow bench 112 s.
 
-Three planted faults of the core (tests/faults/) were caught in the CI run of revision 1d92a1c: the unbalanced bottom replica by buffer_end_tap, the dropped carry by decoder_bench, and the comparator input devices at minimum length by comparator_offset, which also lowers the model yield at tt to 91.2% at seed 2 (scratch run of the model bench on the patched copy, before the pull-ups). Two faults of the slice are caught in its own configuration (`signoff run signoff/slice.toml`, revision ff24d0b): the narrow clock switch of the layout by LVS, and the slice without its source pull-ups (schematic and layout) by comparator_memory.
+The three planted faults of the core (tests/faults/) were run by `signoff run signoff/gieflashselect.toml --only faults` on revision 5bc13a4, which was stopped once its faulted runs had finished, so it printed no verdict. Each fault's row fails under it: the unbalanced bottom replica gives an end-tap error of 1.39, 1.05 and 1.91 mV (buffer_end_tap), the dropped carry 7,456 decoder failures (decoder_bench), and the comparator input devices at minimum length an offset sigma of 13.60 and 15.23 mV (comparator_offset, by 0.23 mV at seed 2 only). That last fault also lowered the model yield at tt to 91.2% at seed 2 before the pull-ups (scratch run of the model bench on the patched copy). Two faults of the slice are caught in its own configuration (`signoff run signoff/slice.toml`, revision ff24d0b): the narrow clock switch of the layout by LVS, and the slice without its source pull-ups (schematic and layout) by comparator_memory.
 
 The datasheet is doc/datasheet.rst.
 
