@@ -6,9 +6,7 @@ i_drive_enabled, i_drive_disabled and i_drive_reference.  A supply current is po
 the source's positive terminal, so the charge drawn from a supply is the negative integral.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -78,16 +76,7 @@ def figures(table):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(records.read_table(folder / RECORD, COLUMNS))
-        result["cpu_s"] = records.usage_seconds(folder / "usage.txt")
-    except (records.RecordError, ValueError) as error:
-        print(f"energy: {error}, no figures", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return records.post("energy", lambda folder: figures(records.read_table(folder / RECORD, COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -6,9 +6,7 @@ copy (1 decides 1 before its test, 2 decides 0), prior level, test level, q befo
 q after it and vsup.  Levels are volts of differential input.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -71,16 +69,7 @@ def figures(found):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(trip_points(records.read_table(folder / RECORD, COLUMNS)))
-        result["cpu_s"] = records.usage_seconds(folder / "usage.txt")
-    except (records.RecordError, ValueError) as error:
-        print(f"memory: {error}, no figures", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return records.post("memory", lambda folder: figures(trip_points(records.read_table(folder / RECORD, COLUMNS))))
 
 
 if __name__ == "__main__":

@@ -5,9 +5,7 @@ level, q at the end of the run, decision, vsup).  The trip point of a copy is th
 final bracket, in volts of differential input.
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -46,16 +44,7 @@ def figures(trip_points):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(trips(records.read_table(folder / RECORD, COLUMNS)))
-        result["cpu_s"] = records.usage_seconds(folder / "usage.txt")
-    except (records.RecordError, ValueError) as error:
-        print(f"offset: {error}, no figures", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return records.post("offset", lambda folder: figures(trips(records.read_table(folder / RECORD, COLUMNS))))
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """Readers for the tables that the benches write with ngspice's wrdata."""
 
 import math
+import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -139,3 +141,18 @@ def usage_seconds(path):
     if not seconds or min(seconds) < 0:
         raise RecordError(f"{path}: no analysis time")
     return float(sum(seconds))
+
+
+def post(bench, measure):
+    """Print the figures that measure(folder) returns for the run in $SIGNOFF_DIR, with the CPU
+    of its transients as cpu_s; a record that cannot be read prints no figure and returns 1."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = measure(folder)
+        result["cpu_s"] = usage_seconds(folder / "usage.txt")
+    except (RecordError, ValueError) as error:
+        print(f"{bench}: {error}, no figures", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0

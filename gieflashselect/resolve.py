@@ -7,9 +7,7 @@ waveforms to resolve_tap<k>_q<d>.txt, where d is the digit at which q ends (colu
 clkc, outp, outn, q, vin, vsup).
 """
 
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -83,19 +81,14 @@ def figures(probes, runs):
     return result
 
 
+def measure_run(folder):
+    probes = records.read_table(folder / PROBES, PROBE_COLUMNS)
+    runs = {(tap, digit): records.read_table(folder / run_name(tap, digit), RUN_COLUMNS) for tap in SEARCHED for digit in (1, 0)}
+    return figures(probes, runs)
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        probes = records.read_table(folder / PROBES, PROBE_COLUMNS)
-        runs = {(tap, digit): records.read_table(folder / run_name(tap, digit), RUN_COLUMNS) for tap in SEARCHED for digit in (1, 0)}
-        result = figures(probes, runs)
-        result["cpu_s"] = records.usage_seconds(folder / "usage.txt")
-    except (records.RecordError, ValueError) as error:
-        print(f"resolve: {error}, no figures", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return records.post("resolve", measure_run)
 
 
 if __name__ == "__main__":
