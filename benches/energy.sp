@@ -1,4 +1,4 @@
-energy: energy a cycle of an enabled and a disabled slice, and the earliest change of q
+energy: energy a cycle of an enabled and a disabled slice, and the earliest change of q from the slice clock and the clk pin
 
 .include circuits/slice.spice
 .include benches/slice_fixture.inc
@@ -35,12 +35,13 @@ xtap8 tap8_source t8 0 ladder_tap
 xtap1 tap1_source t1 0 ladder_tap
 xtap15 tap15_source t15 0 ladder_tap
 
-* clock spine, one inv_2 into four inv_4 branches
+* clock spine, one inv_2 into the clkb wire and four inv_4 branches, as in flash_core
 * the reference branch carries the same load without the measured slice, so the clock input
 * energy is the difference of the two driver supplies
 vclock clocksource 0 pulse(0 {vdd} {0.25/fclk} 30p 30p {0.5/fclk-30p} {1/fclk})
 rclock clocksource clockin 50
 xspinein clockb clockin vdd 0 sg13g2_inv_2
+xwireclockb clockb 0 cparasitic c=20f
 xspine_enabled clk_enabled clockb vdd_drive_enabled 0 sg13g2_inv_4
 xspine_disabled clk_disabled clockb vdd_drive_disabled 0 sg13g2_inv_4
 xspine_reference clk_reference clockb vdd_drive_reference 0 sg13g2_inv_4
@@ -73,7 +74,7 @@ xwireq_high q_high 0 cparasitic c=15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd common clk_enabled clk_ends q_enabled q_low q_high
+save vdd common clockin clk_enabled clk_ends q_enabled q_low q_high
 + vsupply_enabled#branch vsupply_disabled#branch vdrive_enabled#branch vdrive_disabled#branch
 + vdrive_reference#branch
 
@@ -90,12 +91,13 @@ rusage trantime > usage.txt
 echo "cycles = 8.2"
 
 let vsup = v(vdd)
+let pin = v(clockin)
 let i_slice_enabled = i(vsupply_enabled)
 let i_slice_disabled = i(vsupply_disabled)
 let i_drive_enabled = i(vdrive_enabled)
 let i_drive_disabled = i(vdrive_disabled)
 let i_drive_reference = i(vdrive_reference)
-wrdata energy.txt vsup clk_enabled clk_ends q_enabled q_low q_high
+wrdata energy.txt vsup pin clk_enabled clk_ends q_enabled q_low q_high
 + i_slice_enabled i_slice_disabled i_drive_enabled i_drive_disabled i_drive_reference
 .endc
 .end

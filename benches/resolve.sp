@@ -1,4 +1,4 @@
-resolve: slice clock edge to the decision of a 2 mV overdrive at the centre and end taps
+resolve: slice clock edge to the decision of a 2 mV overdrive at the centre and end taps, and q from the clk pin
 
 .include circuits/slice.spice
 .include benches/slice_fixture.inc
@@ -27,10 +27,13 @@ vtapn tapn 0 {vcm-threshold/2}
 xtapp tapp refp 0 ladder_tap
 xtapn tapn refn 0 ladder_tap
 
-* clock spine branch with 14 other slice clock inputs
+* clock spine loaded as in flash_core: the pin's inv_2 drives the clkb wire and four
+* branches, the slice's own with 14 other slice clock inputs
 vclock clocksource 0 pulse(0 {vdd} {0.25/fclk} 30p 30p {0.5/fclk-30p} {1/fclk})
 rclock clocksource clockin 50
 xspinein clockb clockin vdd 0 sg13g2_inv_2
+xwireclockb clockb 0 cparasitic c=20f
+xbranches clockb vdd 0 spine_branches3
 xspine clk clockb vdd 0 sg13g2_inv_4
 xwirespine clk 0 cparasitic c=30f
 xothers clk vdd 0 clock_loads14
@@ -45,7 +48,7 @@ xwireq q 0 cparasitic c=15f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd common clk q inp inn xslice.clkc xslice.outp xslice.outn
+save vdd common clockin clk q inp inn xslice.clkc xslice.outp xslice.outn
 
 * vectors that outlive a run are kept in the const plot
 op
@@ -135,7 +138,8 @@ foreach tap 8 1 15
     let outp = v(xslice.outp)
     let outn = v(xslice.outn)
     let vsup = v(vdd)
-    wrdata resolve_tap{$tap}_q{$digit}.txt clk clkc outp outn q vin vsup
+    let pin = v(clockin)
+    wrdata resolve_tap{$tap}_q{$digit}.txt pin clk clkc outp outn q vin vsup
     destroy all
     let const.runs = const.runs + 1
   end

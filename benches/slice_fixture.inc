@@ -38,3 +38,22 @@ x13 clk vss clkc13 vdd vss clock_gate
 xloads clk vdd vss clock_loads13
 x14 clk vss clkc14 vdd vss clock_gate
 .ends clock_loads14
+
+.subckt clock_loads15 clk vdd vss
+xloads clk vdd vss clock_loads14
+x15 clk vss clkc15 vdd vss clock_gate
+.ends clock_loads15
+
+* the three other branches of the spine, each an inv_4 into its wire and 15 disabled
+* slice clock inputs, hung on clkb as in flash_core
+.subckt spine_branches3 clkb vdd vss
+xdrive1 branch1 clkb vdd vss sg13g2_inv_4
+xdrive2 branch2 clkb vdd vss sg13g2_inv_4
+xdrive3 branch3 clkb vdd vss sg13g2_inv_4
+xwire1 branch1 vss cparasitic c=30f
+xwire2 branch2 vss cparasitic c=30f
+xwire3 branch3 vss cparasitic c=30f
+xloads1 branch1 vdd vss clock_loads15
+xloads2 branch2 vdd vss clock_loads15
+xloads3 branch3 vdd vss clock_loads15
+.ends spine_branches3

@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "flow" / "run.sh"
+CONSTRAINTS = ROOT / "flow" / "decoder.sdc"
 STEM = Path("ihp-sg13g2") / "decoder" / "base"
 CORNERS = ("slow", "fast")
 SECTIONS = ("checks", "electrical", "setup_path", "hold_path", "setup_slack", "hold_slack")
@@ -19,6 +20,7 @@ DRC_ENTRY = "violation type:"
 WORST = re.compile(r"worst slack (max|min) (\S+)")
 NUMBER = r"([-+0-9.eE]+|nan|inf)"
 POWER_TOTAL = re.compile(r"Total\s+" + r"\s+".join([NUMBER] * 4) + r"\s+[0-9.]+%")
+Q_DELAY = re.compile(r"set_input_delay\s+-clock\s+clk\s+-(max|min)\s+(\S+)\s+\[get_ports\s+\{q\[\*\]\}\]")
 
 
 class FlowError(RuntimeError):
@@ -155,6 +157,31 @@ def figures(work):
         result[f"hold_slack_{corner}_ns"] = corner_hold
     result["power_mw"] = power
     return result
+
+
+def q_input_delays(path=CONSTRAINTS):
+    """The q[*] input delays of the decoder's constraints, {"min": ns, "max": ns}, from the clk pin."""
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{path}: no such constraints file")
+    delays = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line.startswith("set_input_delay") or not re.search(r"\bq\b", line):
+            continue
+        found = Q_DELAY.fullmatch(line)
+        where = f"{path}:{number}"
+        if not found:
+            raise FlowError(f"{where}: '{line}' is not a q input delay")
+        if found.group(1) in delays:
+            raise FlowError(f"{where}: a second -{found.group(1)} delay of q")
+        delays[found.group(1)] = finite(found.group(2), where)
+    for side in ("min", "max"):
+        if side not in delays:
+            raise FlowError(f"{path}: no -{side} input delay of q")
+    if delays["min"] > delays["max"]:
+        raise FlowError(f"{path}: q input delay -min {delays['min']} is above -max {delays['max']}")
+    return delays
 
 
 def run(work):

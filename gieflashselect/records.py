@@ -145,12 +145,13 @@ def usage_seconds(path):
 
 def post(bench, measure):
     """Print the figures that measure(folder) returns for the run in $SIGNOFF_DIR, with the CPU
-    of its transients as cpu_s; a record that cannot be read prints no figure and returns 1."""
+    of its transients as cpu_s; a record or constraint that cannot be read prints no figure and
+    returns 1."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         result = measure(folder)
         result["cpu_s"] = usage_seconds(folder / "usage.txt")
-    except (RecordError, ValueError) as error:
+    except (RuntimeError, ValueError) as error:
         print(f"{bench}: {error}, no figures", file=sys.stderr)
         return 1
     for name, value in result.items():

@@ -154,3 +154,46 @@ def test_failed_flow_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nokit"))
     assert flow.main() == 1
     assert "=" not in capsys.readouterr().out
+
+
+Q_DELAYS = """current_design decoder
+create_clock -name clk -period 2.0 [get_ports clk]
+# q window
+set_input_delay -clock clk -max 1.75 [get_ports {q[*]}]
+set_input_delay -clock clk -min 0.48 [get_ports {q[*]}]
+set_input_delay {*}$outside -max 0.6 [get_ports rst_n]
+"""
+
+
+def test_q_input_delays_known(tmp_path):
+    constraints = tmp_path / "decoder.sdc"
+    constraints.write_text(Q_DELAYS)
+    assert flow.q_input_delays(constraints) == {"max": 1.75, "min": 0.48}
+
+
+def test_q_input_delays_of_the_shipped_constraints():
+    delays = flow.q_input_delays()
+    assert 0 < delays["min"] < delays["max"] < 2.0
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("-max 1.75", "-max $late", "not a number"),
+        ("-min 0.48 [get_ports {q[*]}]", "-min 0.48 [get_ports q]", "not a q input delay"),
+        ("set_input_delay -clock clk -min 0.48 [get_ports {q[*]}]\n", "", "no -min"),
+        ("-min 0.48", "-max 0.48", "second -max"),
+        ("-min 0.48", "-min 1.8", "above"),
+    ],
+)
+def test_garbled_q_input_delays_fail(tmp_path, old, new, message):
+    constraints = tmp_path / "decoder.sdc"
+    constraints.write_text(Q_DELAYS)
+    edit(constraints, old, new)
+    with pytest.raises(flow.FlowError, match=re.escape(message)):
+        flow.q_input_delays(constraints)
+
+
+def test_missing_constraints_fail(tmp_path):
+    with pytest.raises(flow.FlowError, match="no such"):
+        flow.q_input_delays(tmp_path / "decoder.sdc")

@@ -7,7 +7,8 @@ PERIOD = 2e-9
 VDD = 1.08
 FIRST_EDGE = 0.55e-9
 TRIPS = {tap: threshold(tap) + offset for tap, offset in ((8, 0.3e-3), (1, -1.1e-3), (15, 0.8e-3))}
-PLAIN = {"gate": 0.18e-9, "decide": 0.34e-9, "settle": 1.05e-9}
+PLAIN = {"gate": 0.18e-9, "decide": 0.34e-9, "settle": 1.05e-9, "spine": 0.28e-9}
+LATEST_DELAY = 1.74
 
 
 def probes(trips=TRIPS, vdd=VDD):
@@ -25,8 +26,9 @@ def probes(trips=TRIPS, vdd=VDD):
     return {name: data[:, index] for index, name in enumerate(resolve.PROBE_COLUMNS)}
 
 
-def run(digit, trip, gate, decide, settle, vdd=VDD):
-    """Waveforms of one final run: the third clock edge decides with the given delays."""
+def run(digit, trip, gate, decide, settle, spine, vdd=VDD):
+    """Waveforms of one final run: the third clock edge decides with the given delays, the slice
+    clock following the clk pin by spine."""
     time = np.arange(0, 3.1 * PERIOD, 2e-12)
 
     def step(at):
@@ -34,6 +36,7 @@ def run(digit, trip, gate, decide, settle, vdd=VDD):
 
     edges = FIRST_EDGE + PERIOD * np.arange(3)
     clk = sum(step(edge) - step(edge + PERIOD / 2) for edge in edges)
+    pin = sum(step(edge - spine) - step(edge - spine + PERIOD / 2) for edge in edges)
     clkc = sum(step(edge + gate) - step(edge + PERIOD / 2 + gate) for edge in edges)
     deciding = 1 - step(edges[2] + decide)
     other = 1 - 0.3 * (step(edges[2] + decide) - step(edges[2] + decide + 0.1e-9))
@@ -43,6 +46,7 @@ def run(digit, trip, gate, decide, settle, vdd=VDD):
     vin = np.where(time < 1.9 * PERIOD, trip - sign * 31.25e-3, trip + sign * 2e-3)
     return {
         "time": time,
+        "pin": vdd * pin,
         "clk": vdd * clk,
         "clkc": vdd * clkc,
         "outn": vdd * (deciding if digit else other),
@@ -59,26 +63,50 @@ def runs(special=None):
 
 
 def test_known_trips_and_delays():
-    result = resolve.figures(probes(), runs())
+    result = resolve.figures(probes(), runs(), LATEST_DELAY)
     for tap, trip in TRIPS.items():
         assert result[f"trip_tap{tap}_mv"] == pytest.approx(1e3 * (trip - threshold(tap)), abs=0.02)
     assert result["gate_ns"] == pytest.approx(0.18, abs=0.002)
     assert result["delay_ns"] == pytest.approx(0.34, abs=0.002)
     assert result["q_latest_ns"] == pytest.approx(1.05, abs=0.002)
     assert result["latch_ns"] == pytest.approx(0.71, abs=0.002)
+    assert result["spine_ns"] == pytest.approx(0.28, abs=0.002)
+    assert result["q_pin_latest_ns"] == pytest.approx(1.33, abs=0.002)
+    assert result["latest_margin_ns"] == pytest.approx(0.41, abs=0.002)
+
+
+def test_late_q_gives_a_negative_margin():
+    result = resolve.figures(probes(), runs(), 1.2)
+    assert result["latest_margin_ns"] == pytest.approx(-0.13, abs=0.002)
 
 
 @pytest.mark.parametrize("slow, fast", [((1, 1), (15, 0)), ((15, 0), (1, 1))])
 def test_worst_in_either_order(slow, fast):
     special = {
-        slow: {"gate": 0.25e-9, "decide": 0.5e-9, "settle": 1.1e-9},
-        fast: {"gate": 0.15e-9, "decide": 0.3e-9, "settle": 1.2e-9},
+        slow: {"gate": 0.25e-9, "decide": 0.5e-9, "settle": 1.1e-9, "spine": 0.4e-9},
+        fast: {"gate": 0.15e-9, "decide": 0.3e-9, "settle": 1.2e-9, "spine": 0.1e-9},
     }
-    result = resolve.figures(probes(), runs(special))
+    result = resolve.figures(probes(), runs(special), LATEST_DELAY)
     assert result["gate_ns"] == pytest.approx(0.25, abs=0.002)
     assert result["delay_ns"] == pytest.approx(0.5, abs=0.002)
     assert result["q_latest_ns"] == pytest.approx(1.2, abs=0.002)
     assert result["latch_ns"] == pytest.approx(0.9, abs=0.002)
+    assert result["spine_ns"] == pytest.approx(0.4, abs=0.002)
+    assert result["q_pin_latest_ns"] == pytest.approx(1.5, abs=0.002)
+    assert result["latest_margin_ns"] == pytest.approx(0.24, abs=0.002)
+
+
+def test_slice_clock_ahead_of_its_pin_fails():
+    table = runs({(8, 0): dict(PLAIN, spine=-0.05e-9)})
+    with pytest.raises(records.RecordError, match="after its clk pin"):
+        resolve.figures(probes(), table, LATEST_DELAY)
+
+
+def test_pin_without_edges_fails():
+    table = runs()
+    table[(15, 1)]["pin"] = np.zeros_like(table[(15, 1)]["pin"])
+    with pytest.raises(records.RecordError, match="pin edges"):
+        resolve.figures(probes(), table, LATEST_DELAY)
 
 
 @pytest.mark.parametrize("trip", [-25e-3, 25e-3])
@@ -86,42 +114,42 @@ def test_trip_outside_bracket_fails(trip):
     trips = dict(TRIPS)
     trips[1] = threshold(1) + trip
     with pytest.raises(ValueError, match="bracket"):
-        resolve.figures(probes(trips), runs())
+        resolve.figures(probes(trips), runs(), LATEST_DELAY)
 
 
 def test_wrong_overdrive_sign_fails():
     table = runs()
     table[(8, 1)]["vin"] = -table[(8, 1)]["vin"] + 2 * TRIPS[8]
     with pytest.raises(records.RecordError, match="input"):
-        resolve.figures(probes(), table)
+        resolve.figures(probes(), table, LATEST_DELAY)
 
 
 def test_swapped_outputs_fail():
     table = runs()
     table[(15, 0)]["outp"], table[(15, 0)]["outn"] = table[(15, 0)]["outn"], table[(15, 0)]["outp"]
     with pytest.raises(records.RecordError):
-        resolve.figures(probes(), table)
+        resolve.figures(probes(), table, LATEST_DELAY)
 
 
 def test_q_without_a_change_fails():
     table = runs()
     table[(1, 1)]["q"] = np.full_like(table[(1, 1)]["q"], VDD)
     with pytest.raises(records.RecordError):
-        resolve.figures(probes(), table)
+        resolve.figures(probes(), table, LATEST_DELAY)
 
 
 def test_garbled_probes_fail():
     table = probes()
     table["decision"][5] = 1 - table["decision"][5]
     with pytest.raises(records.RecordError, match="disagrees"):
-        resolve.figures(table, runs())
+        resolve.figures(table, runs(), LATEST_DELAY)
     table = probes()
     table["level"][6] += 1e-3
     with pytest.raises(ValueError, match="centre"):
-        resolve.figures(table, runs())
+        resolve.figures(table, runs(), LATEST_DELAY)
     table = {name: column[:-1] for name, column in probes().items()}
     with pytest.raises(records.RecordError, match="steps"):
-        resolve.figures(table, runs())
+        resolve.figures(table, runs(), LATEST_DELAY)
 
 
 def test_missing_files_fail(tmp_path, monkeypatch):
