@@ -24,14 +24,14 @@ set_driving_cell -max -lib_cell sg13g2_buf_1 -pin X [get_ports {q[*]}]
 set_load 0.015 [all_outputs]
 
 # q window of the extracted slice
-# Both ends count from the macro's clk pin. Latest: q settled 1.399 ns after
-# the slice clock (resolve bench, slow, -40 C, revision 8291d40) plus 0.114 to
-# 0.117 ns of clock spine at slow. Earliest: q changed 0.352 ns after the slice
-# clock (energy bench, fast, 105 C, same revision) plus 0.051 to 0.056 ns of
-# spine at fast, of which the shorter is taken. The spine delays come from a
-# scratch run of the resolve bench with a delay measure at revision db50af2.
-set_input_delay -clock clk -max 1.516 [get_ports {q[*]}]
-set_input_delay -clock clk -min 0.403 [get_ports {q[*]}]
+# Both ends count from the macro's clk pin, through the clock spine loaded as in
+# flash_core (inv_2 into the clkb wire and four inv_4 branches). Latest: q settled
+# 1.683 ns after the pin (resolve bench, slow, -40 C), raised to 1.740 ns.
+# Earliest: q changed 0.474 ns after the pin (energy bench, fast, 105 C), lowered
+# to 0.470 ns. The rows q_input_delay_latest and q_input_delay_earliest hold the
+# benches to these two values.
+set_input_delay -clock clk -max 1.740 [get_ports {q[*]}]
+set_input_delay -clock clk -min 0.470 [get_ports {q[*]}]
 
 # controller
 # rst_n and code count from the mean clock arrival at the registers, as the
