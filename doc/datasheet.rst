@@ -97,7 +97,7 @@ The corners of the sign-off runs are tt (tt devices, 1.2 V, 27 C), slow (ss, 1.0
 Electrical characteristics
 --------------------------
 
-Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. The ramp figures are from six `signoff sim` runs of revision ff24d0b and every other figure from the clean-clone CI run of revision 1d92a1c (build/signoff/gieflashselect/spec of that clone), which differ only in the ramp bench's solver. Their slice netlists were extracted from the slice drawn with the source pull-ups, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
+Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. The ramp figures are from six `signoff sim` runs of revision ff24d0b, the resolve, energy and flow figures from `signoff sim` runs of revisions f116048 and e434850, whose resolve and energy benches carry the clock spine loaded as in flash_core, and every other figure from the clean-clone CI run of revision 1d92a1c (build/signoff/gieflashselect/spec of that clone). Their slice netlists were extracted from the slice drawn with the source pull-ups, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - extracted
    * - Disabled slice energy against enabled, fast
      - 
-     - 1.67
+     - 1.64
      - 
      - %
      - 5 max
@@ -276,25 +276,31 @@ Timing
      - 0.166 to 0.457 ns (0.253 at tt), 0.6 max
      - convert bench, extracted
    * - Slice clock to comparator decision, 2 mV, slow
-     - 0.356 / 0.392 ns at -40 / 105 C, 0.9 max
+     - 0.367 / 0.403 ns at -40 / 105 C, 0.9 max
      - resolve bench, extracted
    * - Slice clock to clocked devices, slow
-     - 0.190 / 0.188 ns, 0.25 max
+     - 0.201 / 0.198 ns, 0.25 max
      - resolve bench, extracted
    * - q earliest change after the slice clock
-     - 0.352 ns
+     - 0.353 ns
      - energy bench, fast, extracted
    * - q latest settling after the slice clock
-     - 1.399 ns, 1.5 max
-     - resolve bench, slow, -40 C, extracted
+     - 1.415 / 1.391 ns at -40 / 105 C, 1.5 max
+     - resolve bench, slow, extracted
    * - Clock spine, clk pin to slice clock
-     - 0.051 to 0.117 ns
-     - scratch run of the resolve bench with a delay measure, revision db50af2, schematic spine
+     - 0.121 ns at fast, 0.268 / 0.270 ns at slow, -40 / 105 C
+     - energy bench and resolve bench, spine loaded as in flash_core, schematic spine
+   * - q earliest change after the clk pin
+     - 0.474 ns
+     - energy bench, fast, extracted
+   * - q latest settling after the clk pin
+     - 1.683 / 1.661 ns at -40 / 105 C
+     - resolve bench, slow, extracted
    * - Decoder latency
      - 5 rising edges of clk
      - rtl/decoder.sv
 
-q changes within its window after each rising edge of clk and is captured by the decoder on the next rising edge. The decoder's input delays are the window plus the spine: 0.403 ns earliest and 1.516 ns latest from the clk pin (flow/decoder.sdc). code[5:0] holds the ones count of the q captured LATENCY rising edges earlier. rst_n clears the pipeline synchronously, and code reads 0 for the edges after its release until the first captured q comes through.
+q changes within its window after each rising edge of clk and is captured by the decoder on the next rising edge. The decoder's q input delays are 0.470 ns earliest and 1.740 ns latest from the clk pin (flow/decoder.sdc), which cover the q window timed from the pin. The rows q_input_delay_earliest (energy bench, fast) and q_input_delay_latest (resolve bench, slow) hold the constraints to these benches. code[5:0] holds the ones count of the q captured LATENCY rising edges earlier. rst_n clears the pipeline synchronously, and code reads 0 for the edges after its release until the first captured q comes through.
 
 Calibration
 -----------
@@ -327,10 +333,10 @@ Power
      - 4.59 mW
      - power bench, extracted
    * - Decoder, typical, 500 MHz
-     - 9.86 mW
+     - 9.60 mW
      - flow bench, routed decoder, every q bit toggling in half the cycles
 
-An enabled slice takes 203.8 fJ a cycle and a disabled one 3.4 fJ at fast and 105 C (energy bench, extracted). Of the decoder's 9.86 mW, 7.33 mW is its clock tree and the clock pins of its 124 registers, which no input activity changes.
+An enabled slice takes 203.9 fJ a cycle and a disabled one 3.3 fJ at fast and 105 C (energy bench, extracted). Of the decoder's 9.60 mW, the flow's power report puts 4.06 mW in the clock tree and 4.25 mW in the 124 registers.
 
 Area
 ----
@@ -358,7 +364,7 @@ Area
      - 16 rppd segments of 4 x 9 um, estimated
    * - Decoder core
      - 22,290
-     - flow bench, 833 cells at 45% utilisation
+     - flow bench, 773 cells at 62% utilisation
 
 The core is estimated at about 78,000 um2. Only the slice is drawn. The cap_cmim capacitors lie between Metal5 and TopMetal1 and could be placed over the slices and the decoder, which would remove most of their share.
 

@@ -31,7 +31,7 @@ The plan was reviewed before design work by working concrete cases through it. E
      - The decoder's first register can sample q while the next decision is already changing it.
      - medium
      - The q window is measured (latest settling at slow, earliest change at fast) and goes to the flow's constraints as input delays.
-     - Figures q_latest_ns of the resolve bench and q_earliest_ns of the energy bench. The flow and its slack rows are not built yet and stand on the pending list.
+     - Rows q_input_delay_latest (resolve, slow) and q_input_delay_earliest (energy, fast), which time q from the clk pin through the spine loaded as in flash_core against the constraints' input delays, and decoder_setup and decoder_hold.
    * - 5
      - A trip search with all 60 slices firing sees about four times the kick of a conversion, which moves the end-tap trip points by several mV.
      - high

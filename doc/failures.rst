@@ -90,6 +90,12 @@ Simulation hung on a missing decoder image
 Decoder image not found under a path with capitals
    A clone of the project under /tmp/tmp.iWeL4KdOZn failed the decoder's pytest tests with 'Unable to open input file', because ngspice lowercases the netlist and with it the path of the compiled decoder that d_cosim opens. Fix: each run links the compiled decoder into its own folder and names the link by a path relative to the working directory of its ngspice, which holds only the project's own names, and stops if that path still holds a capital (spice.cosim_wrapper). The decoder's tests passed in a copy under /tmp/CapTest.
 
+Decoder constraints
+-------------------
+
+q input delays on an underloaded spine
+   The decoder's q input delays took the clock spine from the resolve bench, where one inv_4 hung on the spine's inv_2. In flash_core four inv_4 branches and the 20 fF clkb wire hang on it. With the resolve and energy benches loaded as in flash_core, the spine from the clk pin to the slice clock is 0.268 and 0.270 ns at slow (-40 and 105 C) and 0.121 ns at fast, against 0.114 to 0.117 and 0.051 to 0.056 ns before, and q settles 1.683 ns after the clk pin at slow and -40 C, 0.167 ns past the -max delay of 1.516 ns (`signoff sim` of revision f116048, extracted slice). The slower clkb edge also moves q 0.016 ns later after the slice clock. Fix: delays of 1.740 and 0.470 ns from the clk pin, held to the benches by the rows q_input_delay_latest and q_input_delay_earliest. The flow then routes with 0.190 ns of setup slack at slow and 0.123 ns of hold slack at fast (`signoff sim` of the flow bench, revision e434850).
+
 Sizing tables
 -------------
 

@@ -61,7 +61,7 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-The core's figures below come from two sets of runs of the extracted slice drawn with the source pull-ups (circuits and layout of revision 8291d40), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench but the ramp comes from `make check` of revision 1d92a1c on a clean clone with an empty HOME (build/signoff/gieflashselect/spec). That run was stopped after 57 minutes, when every other bench had finished, because its ramp run at slow seed 2 had failed on the operating point of the whole circuit with the sparse solver (Design failures, Operating points of the drawn slice). The ramp rows come from `signoff sim signoff/gieflashselect.toml ramp --corner tt,slow,fast --samples 2` of revision ff24d0b, which changes only the ramp bench's solver of the whole circuit back to KLU. Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them.
+The core's figures below come from two sets of runs of the extracted slice drawn with the source pull-ups (circuits and layout of revision 8291d40), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench but the ramp, resolve, energy and flow comes from `make check` of revision 1d92a1c on a clean clone with an empty HOME (build/signoff/gieflashselect/spec). That run was stopped after 57 minutes, when every other bench had finished, because its ramp run at slow seed 2 had failed on the operating point of the whole circuit with the sparse solver (Design failures, Operating points of the drawn slice). The ramp rows come from `signoff sim signoff/gieflashselect.toml ramp --corner tt,slow,fast --samples 2` of revision ff24d0b, which changes only the ramp bench's solver of the whole circuit back to KLU. The resolve and energy rows come from `signoff sim` of those benches at their corners on revision f116048, which loads their clock spine as in flash_core, and the flow rows from `signoff sim signoff/gieflashselect.toml flow` on revision e434850, whose constraints carry the q input delays measured there. Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -72,10 +72,14 @@ The core's figures below come from two sets of runs of the extracted slice drawn
 | kickback_settled | kickback.residual_mv | 0.5 max | 0.081 | 0.071 | 0.143 |
 | line_kick | kickback.line_cm_15_mv | 2 max | 4.86 (open) | 2.32 (open) | 8.04 (open) |
 |  | kickback.line_cm_60_mv |  | 20.15 | 9.44 | 31.42 |
-| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max |  | 0.356 / 0.392 |  |
-| gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max |  | 0.190 / 0.188 |  |
-| q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max |  | 1.399 / 1.368 |  |
-| disabled_energy | energy.disabled_pct | 5 max |  |  | 1.67 |
+| resolve_delay | resolve.delay_ns, -40 / 105 C | 0.9 max |  | 0.367 / 0.403 |  |
+| gate_budget | resolve.gate_ns, -40 / 105 C | 0.25 max |  | 0.201 / 0.198 |  |
+| q_settled | resolve.q_latest_ns, -40 / 105 C | 1.5 max |  | 1.415 / 1.391 |  |
+|  | resolve.spine_ns, -40 / 105 C |  |  | 0.268 / 0.270 |  |
+| q_input_delay_latest | resolve.latest_margin_ns (1.740 less resolve.q_pin_latest_ns, 1.683 / 1.661), -40 / 105 C | 0 min |  | 0.057 / 0.079 |  |
+| disabled_energy | energy.disabled_pct | 5 max |  |  | 1.64 |
+|  | energy.spine_ns |  |  |  | 0.121 |
+| q_input_delay_earliest | energy.earliest_margin_ns (energy.q_pin_earliest_ns, 0.474, less 0.470) | 0 min |  |  | 0.004 |
 | analog_power | power.analog_mw | 7.5 max | 4.59 |  |  |
 | comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 10.7 / 12.0 |  |  |
 | ramp_codes | ramp.codes_seen, seeds 1 / 2 | 16 min | 16 / 16 | 16 / 16 | 16 / 16 |
@@ -98,8 +102,8 @@ The core's figures below come from two sets of runs of the extracted slice drawn
 | decoder_bench, decoder_vectors | decoder.failures, decoder.checked_vectors | 0 max, 10,000 min | 0, 13,037 |  |  |
 | decoder_reset | decoder.unknown_outputs | 0 max | 0 |  |  |
 | decoder_route | flow.route_violations | 0 max | 0 |  |  |
-| decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.168, 0.123 |  |  |
-| decoder_power (stretch) | flow.power_mw |  | 9.86 |  |  |
+| decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.190, 0.123 |  |  |
+| decoder_power (stretch) | flow.power_mw |  | 9.60 |  |  |
 
 The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 221 to 229 cycles, of which 46 to 54 are on the short deck. Both of its loads run gear integration at a relative tolerance of 1e-4 (Design failures, section Trapezoidal integration in the ramp bench), the short deck on the sparse solver and the whole circuit on KLU, where each load's operating points converge on the redrawn slice. The model bench prints each copy's move from 1.2 V and 27 C to the corner as model.drift_sigma_mv (the spread left about the fit on the copy's offset) and model.drift_slope.
 
@@ -130,11 +134,11 @@ The plots in doc/ other than the slice layout are drawn by `make plots` from the
 | kickback_lines.png | common-mode kick of the signal lines against their level before each edge, 15 slices firing |
 | model_dies.png | share of model dies within an INL and an ENOB at each corner and seed, the 90% points and the limits 0.6 LSB and 3.6 bit |
 
-The q window of the extracted slice is 0.352 ns (earliest change of q after the clock edge, energy bench, fast) to 1.399 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C), both from the CI run of revision 1d92a1c. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). Every open item, with its reason, is in signoff/pending.
+The q window of the extracted slice is 0.353 ns (earliest change of q after the slice clock edge, energy bench, fast) to 1.415 ns (latest settling with 2 mV overdrive, resolve bench, slow at -40 C). From the clk pin, through the clock spine loaded as in flash_core (the inv_2, the clkb wire and four inv_4 branches of 15 slice clock inputs), it is 0.474 to 1.683 ns. Both benches read the q input delays of flow/decoder.sdc and print the margin by which they cover the window, judged by the rows q_input_delay_earliest and q_input_delay_latest. The crossings of the supply, temperature and passive corners are in doc/crossings.rst (one `make crossings` of revision 2cf9d83, with the extracted slice in its resolve, energy and power benches). Every open item, with its reason, is in signoff/pending.
 
 The model (gieflashselect/model.py) takes its parameters from the model bench (gieflashselect/characterisation.py), which simulates at the corner and seed of its run: 24 copies of the input buffer with its ladder and 24 ladders alone with mismatch, 40 extracted slices at the buffered common mode (offset, drift from 1.2 V and 27 C, clock skew), a .noise run of the comparator's input devices and a short run of flash_core with 15 slices firing (kick shift). It then runs 1000 dies from a fixed seed. Its noise figure is an estimate, because ngspice has no periodic noise analysis: the input devices' noise integrated from 1 kHz to 5 GHz at their bias point, 0.70 mV rms at tt referred to the input. Before the pull-ups the model's codes fell away from the ramp's at slow, because the slices there decided with a memory of the cycle before, which the model does not hold (Design failures, Reversals at slow).
 
-The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) and from the kit's stock OpenROAD flow (flow/run.sh), all in the CI run of revision 1d92a1c. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are the q window above plus the clock spine (0.403 and 1.516 ns from the clk pin). The decoder has 833 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.86 mW at typical and 500 MHz with every q bit toggling in half the cycles, 7.33 mW of it in the clock tree and clock pins. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 56 s of CPU and the flow bench 112 s.
+The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) in the CI run of revision 1d92a1c, and from the kit's stock OpenROAD flow (flow/run.sh) in the flow run of revision e434850. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are 0.470 and 1.740 ns from the clk pin, which cover the q window from the pin above. The worst setup path at slow starts at rst_n. The decoder has 773 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.60 mW at typical and 500 MHz with every q bit toggling in half the cycles, of which the power report puts 4.06 mW in the clock tree and 4.25 mW in the registers. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 56 s of CPU and the flow bench 209 s.
 
 The three planted faults of the core (tests/faults/) were run by `signoff run signoff/gieflashselect.toml --only faults` on revision 5bc13a4, which was stopped once its faulted runs had finished, so it printed no verdict. Each fault's row fails under it: the unbalanced bottom replica gives an end-tap error of 1.39, 1.05 and 1.91 mV (buffer_end_tap), the dropped carry 7,456 decoder failures (decoder_bench), and the comparator input devices at minimum length an offset sigma of 13.60 and 15.23 mV (comparator_offset, by 0.23 mV at seed 2 only). That last fault also lowered the model yield at tt to 91.2% at seed 2 before the pull-ups (scratch run of the model bench on the patched copy). Two faults of the slice are caught in its own configuration (`signoff run signoff/slice.toml`, revision ff24d0b): the narrow clock switch of the layout by LVS, and the slice without its source pull-ups (schematic and layout) by comparator_memory.
 
