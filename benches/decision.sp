@@ -1,4 +1,4 @@
-decision: slice clock edge to the comparator decision with 5 mV of overdrive, alternating in sign
+decision: slice clock edge to the first fall of the deciding comparator output with 5 mV of overdrive, alternating in sign
 
 .include circuits/slice.spice
 .include benches/slice_fixture.inc

@@ -1,4 +1,4 @@
-resolve: slice clock edge to the decision of a 2 mV overdrive at the centre and end taps, and q from the clk pin
+resolve: slice clock edge to the first fall of the deciding output and to q, 2 mV overdrive at the centre and end taps, and q from the clk pin
 
 .include circuits/slice.spice
 .include benches/slice_fixture.inc

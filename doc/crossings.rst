@@ -41,7 +41,7 @@ The sign-off corners pair slow devices with a low supply and cold, and fast devi
 Results
 -------
 
-One run of ``make crossings`` on revision 2cf9d83, with the slice of that revision drawn and extracted in the resolve, energy and power benches and the input buffer and ladder from the schematic. In that run the energy bench gave no figure at the two slow crossings, because its check asked q to change within half a period of its edge while q settles up to 1.4 ns after it there. The check now asks for a change before the next edge, and the two energy figures below come from ``signoff sim`` runs of the energy bench alone at those crossings with that change.
+One run of ``make crossings`` on revision 2cf9d83, with the slice of that revision drawn and extracted in the resolve, energy and power benches and the input buffer and ladder from the schematic. In that run the energy bench gave no figure at the two slow crossings, because its check asked q to change within half a period of its edge while q settles up to 1.4 ns after it there. The check now asks for a change before the next edge, and the two energy figures below come from ``signoff sim`` runs of the energy bench alone at those crossings with that change. resolve.delay_ns is the time from the slice clock edge to the first fall of the deciding comparator output through vdd/2, while both outputs still fall together. The resolve bench does not measure the decision itself.
 
 .. list-table::
    :header-rows: 1

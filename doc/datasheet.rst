@@ -151,14 +151,14 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - mV
      - 
      - extracted
-   * - Model codes equal to the ramp's
+   * - Model codes equal to the ramp's, the model given the trip points bisected on the transistors at the corner
      - 99
      - 100
      - 100
      - %
      - 97 min
      - extracted and model
-   * - Largest model code difference on the ramp
+   * - Largest model code difference on the ramp, same trip points
      - 0
      - 0
      - 1
@@ -275,9 +275,12 @@ Timing
    * - Aperture delay, clk pin to effective sample
      - 0.166 to 0.457 ns (0.253 at tt), 0.6 max
      - convert bench, extracted
-   * - Slice clock to comparator decision, 2 mV, slow
+   * - Slice clock to the first comparator output at vdd/2, 2 mV, slow (both outputs still falling together)
      - 0.367 / 0.403 ns at -40 / 105 C, 0.9 max
      - resolve bench, extracted
+   * - Slice clock to the comparator outputs vdd/2 apart, 2 mV, slow
+     - 0.853 / 0.853 ns at -40 / 105 C
+     - waveforms of the same resolve runs, read outside the bench, extracted
    * - Slice clock to clocked devices, slow
      - 0.201 / 0.198 ns, 0.25 max
      - resolve bench, extracted
@@ -305,7 +308,7 @@ q changes within its window after each rising edge of clk and is captured by the
 Calibration
 -----------
 
-Calibration is done once, at power-up conditions (1.2 V and about 27 C), through en[59:0] and q[59:0], with clk running at 500 MHz and a DC input from the controller's DAC.
+Calibration is done once, at power-up conditions (1.2 V and about 27 C), through en[59:0] and q[59:0], with clk running at 500 MHz and a DC input from the controller's DAC. Decisions are not valid straight after power-up, because the bias of the input buffer and the ladder taps settle some time after the supply has come up, and a calibration begun before they have settled measures trip points against unsettled taps. Calibration must therefore start only once the taps have settled. That settling time is not characterised.
 
 1. Set every en bit to 1. Step the input from -262 mV to +262 mV in 8 mV steps, one step a cycle after three cycles of warm-up, and record q[59:0] at each step. The step at which q[s] turns to 1 brackets the trip point of slice s to 8 mV.
 2. Enable one slice a tap (the copy whose bracket is nearest the threshold) and wait four cycles. With 15 slices firing the trip points sit a few mV away from those of step 1, so correct the brackets by a line fitted on the end taps first.

@@ -1,4 +1,5 @@
-"""Post-processing of the decision bench: clock edge to the comparator decision of one slice.
+"""Post-processing of the decision bench: clock edge to the first fall of the deciding
+comparator output of one slice.
 
 The deck writes decision.txt with the columns time, clk, outp, outn, q and vsup.  The input is
 positive at odd clock edges and negative at even ones, so a correct slice pulls outn low and sets

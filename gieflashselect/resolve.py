@@ -1,4 +1,4 @@
-"""Post-processing of the resolve bench: trip points and decision timing of one slice.
+"""Post-processing of the resolve bench: trip points and output timing of one slice.
 
 The deck searches the trip point at taps 8, 1 and 15 and writes every probe to
 resolve_probes.txt (tap, step, level, q at the end of the run, decision, vsup).  It then runs

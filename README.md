@@ -83,8 +83,8 @@ The core's figures below come from two sets of runs of the extracted slice drawn
 | analog_power | power.analog_mw | 7.5 max | 4.59 |  |  |
 | comparator_offset | offset.sigma_mv, seeds 1 / 2 | 15 max | 10.7 / 12.0 |  |  |
 | ramp_codes | ramp.codes_seen, seeds 1 / 2 | 16 min | 16 / 16 | 16 / 16 | 16 / 16 |
-| model_agreement | ramp.model_match_pct, seeds 1 / 2 | 97 min | 100 / 100 | 100 / 99 | 99 / 100 |
-| model_code_difference | ramp.model_max_code_diff, seeds 1 / 2 | 1 max | 0 / 0 | 0 / 1 | 1 / 0 |
+| model_agreement | ramp.model_match_pct (model given the trip points bisected on the transistors at the corner), seeds 1 / 2 | 97 min | 100 / 100 | 100 / 99 | 99 / 100 |
+| model_code_difference | ramp.model_max_code_diff (same trip points), seeds 1 / 2 | 1 max | 0 / 0 | 0 / 1 | 1 / 0 |
 | model_yield | model.yield_pct, seeds 1 / 2 | 90 min | 100 / 99.6 | 83.4 / 87.3 (open) | 99.7 / 99.5 |
 | nyquist_enob (stretch) | model.enob_nyquist_p10 (bit), seeds 1 / 2 | 3.5 min | 3.84 / 3.81 | 3.62 / 3.64 | 3.84 / 3.81 |
 |  | model.inl_p90_lsb, seeds 1 / 2 |  | 0.412 / 0.429 | 0.623 / 0.603 | 0.414 / 0.443 |
@@ -105,7 +105,7 @@ The core's figures below come from two sets of runs of the extracted slice drawn
 | decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.190, 0.123 |  |  |
 | decoder_power (stretch) | flow.power_mw |  | 9.60 |  |  |
 
-The buffer rows simulate no slice, so they are schematic figures. The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 221 to 229 cycles, of which 46 to 54 are on the short deck. Both of its loads run gear integration at a relative tolerance of 1e-4 (Design failures, section Trapezoidal integration in the ramp bench), the short deck on the sparse solver and the whole circuit on KLU, where each load's operating points converge on the redrawn slice. The model bench prints each copy's move from 1.2 V and 27 C to the corner as model.drift_sigma_mv (the spread left about the fit on the copy's offset) and model.drift_slope.
+The buffer rows simulate no slice, so they are schematic figures. resolve.delay_ns, like the slice's decision.delay_ns, is the time from the slice clock edge to the first fall of the deciding comparator output through vdd/2. At that instant both outputs are still falling together (0.52 to 0.54 V at slow), so neither bench measures the decision itself. In the waveforms of the resolve runs above the outputs come vdd/2 apart 0.827 to 0.853 ns after the slice clock at -40 C and 0.841 to 0.853 ns at 105 C (read from the bench's records outside the bench, no row judges it). The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 221 to 229 cycles, of which 46 to 54 are on the short deck. Both of its loads run gear integration at a relative tolerance of 1e-4 (Design failures, section Trapezoidal integration in the ramp bench), the short deck on the sparse solver and the whole circuit on KLU, where each load's operating points converge on the redrawn slice. The model bench prints each copy's move from 1.2 V and 27 C to the corner as model.drift_sigma_mv (the spread left about the fit on the copy's offset) and model.drift_slope.
 
 Against the last CI run before the pull-ups (revision 08269f9, the same benches on the slice without them) the slow corner changed most: code reversals 31 and 24 to 0 and 0, model agreement 67 and 70% to 100 and 99%, the largest model code difference 2 and 1 to 0 and 1, the drift 24.63 and 16.38 mV to 12.58 and 12.34 mV, and the aperture 0.581 to 0.457 ns. The model yield at slow went from 94.2 and 84.0% to 83.4 and 87.3%, because the drift left is each copy's offset moving with supply and temperature, which the pull-ups do not touch. The tap kick rose from 1.29, 0.75 and 2.03 mV to 1.35, 0.80 and 2.11 mV (tt, slow, fast) and the signal-line kick from 4.96, 2.38 and 7.58 mV to 4.86, 2.32 and 8.04 mV, and q settles 0.06 ns later at slow, since a 2 mV decision no longer borrows overdrive from the decision before it (Design failures, Resolve time without the memory). The ENOB at tt fell from 3.95 to 3.91 bit with one code of error.
 
