@@ -122,3 +122,22 @@ def test_missing_or_garbled_record_fails(tmp_path, monkeypatch):
     assert energy.main() != 0
     (tmp_path / energy.RECORD).write_text(" time vsup\n 0 1.32\n 1e-9 x\n")
     assert energy.main() != 0
+
+
+def test_unreadable_constraints_fail(tmp_path, monkeypatch, capsys):
+    table = record()
+    names = list(table)
+    lines = [" ".join(names)] + [" ".join(f"{table[name][index]:.10e}" for name in names) for index in range(table["time"].size)]
+    (tmp_path / energy.RECORD).write_text("\n".join(lines) + "\n")
+    (tmp_path / "usage.txt").write_text("Transient analysis time = 4.2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(energy.flow, "q_input_delays", lambda: {"min": EARLIEST_DELAY, "max": 1.7})
+    assert energy.main() == 0
+    assert "earliest_margin_ns" in capsys.readouterr().out
+
+    def unreadable():
+        raise energy.flow.FlowError("decoder.sdc: no -min input delay of q")
+
+    monkeypatch.setattr(energy.flow, "q_input_delays", unreadable)
+    assert energy.main() != 0
+    assert "no -min input delay" in capsys.readouterr().err
