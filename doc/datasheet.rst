@@ -97,7 +97,7 @@ The corners of the sign-off runs are tt (tt devices, 1.2 V, 27 C), slow (ss, 1.0
 Electrical characteristics
 --------------------------
 
-Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. The ramp figures are from six `signoff sim` runs of revision ff24d0b, the resolve, energy and flow figures from `signoff sim` runs of revisions f116048 and e434850, whose resolve and energy benches carry the clock spine loaded as in flash_core, and every other figure from the clean-clone CI run of revision 1d92a1c (build/signoff/gieflashselect/spec of that clone). Their slice netlists were extracted from the slice drawn with the source pull-ups, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
+Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. Every figure is from the clean-clone CI run of revision 00e14c1 (build/signoff/gieflashselect/spec of that clone). The time for the comparator outputs to come vdd/2 apart was read from that run's resolve records by a one-off script, and no row judges it. Their slice netlists were extracted from the slice drawn with the source pull-ups, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +280,7 @@ Timing
      - resolve bench, extracted
    * - Slice clock to the comparator outputs vdd/2 apart, 2 mV, slow
      - 0.853 / 0.853 ns at -40 / 105 C
-     - waveforms of the same resolve runs, read outside the bench, extracted
+     - resolve bench records, read outside the bench, extracted
    * - Slice clock to clocked devices, slow
      - 0.201 / 0.198 ns, 0.25 max
      - resolve bench, extracted
@@ -379,7 +379,7 @@ The comparator noise is an estimate, because ngspice has no periodic noise analy
 Plots
 -----
 
-The plots are drawn by ``make plots RUNS=...`` from the run folders of the runs named above (ramp plots from revision ff24d0b, the others from the CI run of revision 1d92a1c).
+The plots are drawn by ``make plots RUNS=...`` from run folders of the ramp runs of revision ff24d0b and the CI run of revision 1d92a1c, whose plotted benches are the same as in revision 00e14c1 and gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -274,6 +274,9 @@ Kickback and conversion at trapezoidal 1e-4
 
    The 15-firing line kick read 4.96, 2.38 and 7.58 mV at trapezoidal 1e-4, 5.03, 2.61 and 7.85 mV at gear 5e-5 and 4.84, 2.46 and 7.57 mV at gear 1e-4 (tt, slow, fast). The 60-firing tap block took 83, 75 and 80 accepted time points a cycle at trapezoidal 1e-4 against 77 (gear 3e-4), 100 and 105 (gear 1e-4), and the line block 71 to 78 against 96 to 106. The convert bench at trapezoidal 1e-4 gave the same 64 codes, ENOB and aperture as gear at every corner. Fix: the kickback and convert decks integrate trapezoidally at 1e-4 at every corner, the kickback deck again saves the signal lines in its 60-firing run and prints line_cm_60_mv and line_dm_60_mv, and the kickback time-out is 60 minutes. In the clean-clone CI run of revision 08269f9 a kickback run took 1,281 to 1,705 s and a convert run 704 to 796 s of CPU, against 1,841 to 2,578 and 1,216 to 1,375 s in that of revision b76c1cf, and CI 1 h 21 min against 1 h 29 min. The ramp runs (2,946 to 3,374 s) keep CI above its 45 minutes (Ramp run past 45 minutes at 1e-4).
 
+CI past 120 minutes on a slower machine
+   The first clean-clone CI run of revision e13db53 was stopped at 71 minutes. On its machine (eight cores, Intel Xeon at 2.0 GHz under KVM) a convert run took 1,186 to 1,402 s and a kickback run 2,214 to 3,055 s against 649 to 734 and 1,124 to 1,611 s in the CI run of revision 1d92a1c, and a ramp run went at 16 to 28 s a cycle on the whole circuit and about 39 s on the short deck, so its first ramp run could not end inside its 70-minute time-out. A convert run alone on that machine took 1,166 s, so the machine is slower and not merely shared. Fix: time-outs from these runs (ramp 110, kickback 70, model 30 and convert 35 minutes). The CI run of revision 00e14c1 then passed with every miss on the pending list, in 8,451 s of wall time and 53,015 s of CPU, its ramp runs taking 88 to 93 minutes. That is past the 120 minutes within which CI must end. Open: the ramp bench at about half its cost, since it is 65% of the CPU and its last run starts 42 minutes in.
+
 Decks without a thread count
    The first decks did not set ``num_threads``, so the thread count of a run was left to the build. Fix: every deck sets ``num_threads=1``.
 

@@ -61,7 +61,7 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-The core's figures below come from two sets of runs of the extracted slice drawn with the source pull-ups (circuits and layout of revision 8291d40), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench but the ramp, resolve, energy and flow comes from `make check` of revision 1d92a1c on a clean clone with an empty HOME (build/signoff/gieflashselect/spec). That run was stopped after 57 minutes, when every other bench had finished, because its ramp run at slow seed 2 had failed on the operating point of the whole circuit with the sparse solver (Design failures, Operating points of the drawn slice). The ramp rows come from `signoff sim signoff/gieflashselect.toml ramp --corner tt,slow,fast --samples 2` of revision ff24d0b, which changes only the ramp bench's solver of the whole circuit back to KLU. The resolve and energy rows come from `signoff sim` of those benches at their corners on revision f116048, which loads their clock spine as in flash_core, and the flow rows from `signoff sim signoff/gieflashselect.toml flow` on revision e434850, whose constraints carry the q input delays measured there. Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them.
+The core's figures below come from `make check` of revision 00e14c1 on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), with the extracted slice drawn with the source pull-ups (circuits and layout of revision 8291d40), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. The core's configuration ended in SIGNOFF OPEN, every row that failed standing in signoff/pending, and the slice's in SIGNOFF PASS.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -117,14 +117,14 @@ The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone 
 |---|---|---|
 | size | 29.19 x 10.00 um | `make layout` |
 | wiring | 43.2 fF (outp 5.6, outn 5.6, clkc 4.2, sourcep 1.9, sourcen 1.9) | `signoff extract signoff/slice.toml slice`, revision 8291d40 |
-| decision.delay_ns, tt / slow / fast | 0.258 / 0.362 / 0.313 (0.9 max) | `signoff run signoff/slice.toml`, revision ff24d0b |
+| decision.delay_ns, tt / slow / fast | 0.258 / 0.362 / 0.313 (0.9 max) | `signoff run signoff/slice.toml` in the CI run of revision 00e14c1 |
 | memory.memory_mv, tt / slow / fast | 0.015 / 0.103 / 0.029 (0.5 max) | same |
 | memory.memory_mv with the planted fault, tt / slow / fast | 2.75 / 15.32 / 1.39 | same |
-| resolve trip point at tap 8, slow, -40 / 105 C | -0.02 / 0.06 mV | resolve bench, CI run of revision 1d92a1c |
+| resolve trip point at tap 8, slow, -40 / 105 C | -0.02 / 0.06 mV | resolve bench, same run |
 
 Before the pull-ups of the latch's source nodes the memory was 2.72, 15.03 and 1.38 mV (memory bench on the extracted slice of revision 590767f). An equaliser across the two nodes left 3 to 6 mV at slow, so each node is pulled to vdd in reset by a second finger of the output's reset PMOS (Design failures, Comparator memory of its last decision).
 
-The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones come from the runs named under Results (ramp plots from the ramp runs of revision ff24d0b, the others from the CI run of revision 1d92a1c), on the extracted slice (`make plots RUNS=...`, with RUNS a folder linking both runs' bench folders).
+The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones were drawn from the ramp runs of revision ff24d0b and the CI run of revision 1d92a1c, on the extracted slice (`make plots RUNS=...`, with RUNS a folder linking both runs' bench folders). The ramp, convert, kickback and model benches are unchanged since, and their figures in the tables here are the same in the CI run of revision 00e14c1.
 
 | Plot | Contents |
 |---|---|
@@ -138,32 +138,44 @@ The q window of the extracted slice is 0.353 ns (earliest change of q after the 
 
 The model (gieflashselect/model.py) takes its parameters from the model bench (gieflashselect/characterisation.py), which simulates at the corner and seed of its run: 24 copies of the input buffer with its ladder and 24 ladders alone with mismatch, 40 extracted slices at the buffered common mode (offset, drift from 1.2 V and 27 C, clock skew), a .noise run of the comparator's input devices and a short run of flash_core with 15 slices firing (kick shift). It then runs 1000 dies from a fixed seed. Its noise figure is an estimate, because ngspice has no periodic noise analysis: the input devices' noise integrated from 1 kHz to 5 GHz at their bias point, 0.70 mV rms at tt referred to the input. Before the pull-ups the model's codes fell away from the ramp's at slow, because the slices there decided with a memory of the cycle before, which the model does not hold (Design failures, Reversals at slow).
 
-The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) in the CI run of revision 1d92a1c, and from the kit's stock OpenROAD flow (flow/run.sh) in the flow run of revision e434850. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are 0.470 and 1.740 ns from the clk pin, which cover the q window from the pin above. The worst setup path at slow starts at rst_n. The decoder has 773 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.60 mW at typical and 500 MHz with every q bit toggling in half the cycles, of which the power report puts 4.06 mW in the clock tree and 4.25 mW in the registers. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 56 s of CPU and the flow bench 209 s.
+The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) and from the kit's stock OpenROAD flow (flow/run.sh), in the CI run of revision 00e14c1. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are 0.470 and 1.740 ns from the clk pin, which cover the q window from the pin above. The worst setup path at slow starts at rst_n. The decoder has 773 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.60 mW at typical and 500 MHz with every q bit toggling in half the cycles, of which the power report puts 4.06 mW in the clock tree and 4.25 mW in the registers. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 131 s of CPU and the flow bench 207 s.
 
-The three planted faults of the core (tests/faults/) were run by `signoff run signoff/gieflashselect.toml --only faults` on revision 5bc13a4, which was stopped once its faulted runs had finished, so it printed no verdict. Each fault's row fails under it: the unbalanced bottom replica gives an end-tap error of 1.39, 1.05 and 1.91 mV (buffer_end_tap), the dropped carry 7,456 decoder failures (decoder_bench), and the comparator input devices at minimum length an offset sigma of 13.60 and 15.23 mV (comparator_offset, by 0.23 mV at seed 2 only). That last fault also lowered the model yield at tt to 91.2% at seed 2 before the pull-ups (scratch run of the model bench on the patched copy). Two faults of the slice are caught in its own configuration (`signoff run signoff/slice.toml`, revision ff24d0b): the narrow clock switch of the layout by LVS, and the slice without its source pull-ups (schematic and layout) by comparator_memory.
+The three planted faults of the core (tests/faults/) are caught in the same CI run, each by its row: the unbalanced bottom replica gives an end-tap error of 1.39, 1.05 and 1.91 mV at tt, slow and fast (buffer_end_tap), the dropped carry 7,456 decoder failures (decoder_bench), and the comparator input devices at minimum length an offset sigma of 13.60 and 15.23 mV (comparator_offset, by 0.23 mV at seed 2 only). That last fault also lowered the model yield at tt to 91.2% at seed 2 before the pull-ups (scratch run of the model bench on the patched copy). Two faults of the slice are caught in its own configuration in the same run: the narrow clock switch of the layout by LVS, and the slice without its source pull-ups (schematic and layout) by comparator_memory.
 
 The datasheet is doc/datasheet.rst.
 
 ## Verification
 
-`make check` runs the pytest tests (tests/), then `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml). The core's runs below, with the cycles and CPU that each run printed, come from the runs named under Results: every bench but the ramp from the clean-clone CI run of revision 1d92a1c, the ramp from the six `signoff sim` runs of revision ff24d0b, which ran together with the slice's `signoff run`. A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice for resolve, two for memory and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with up to eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no cycles.
+`make check` runs the pytest tests (tests/), then `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml). The runs below, with the cycles and CPU that each run printed, come from the clean-clone CI run of revision 00e14c1 on an 8-core machine (Intel Xeon at 2.0 GHz under KVM). A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice with the clock spine and its 59 other slice clock inputs for resolve, two slices for memory and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with up to eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no cycles.
 
 | Bench | Runs | Cycles a run | CPU a cycle (s) | CPU a run (s) | CPU (s) | Time-out (min) |
 |---|---|---|---|---|---|---|
-| ramp | 6 | 221 to 229 | 11.9 to 12.2 | 2,635 to 2,735 | 16,134 | 70 |
-| kickback | 3 | 157 to 209 | 7.2 to 8.1 | 1,124 to 1,611 | 4,205 | 60 |
-| model | 6 | not counted |  | 186 to 495 | 2,093 | 20 |
-| convert | 3 | 80.5 | 8.1 to 9.1 | 649 to 734 | 2,107 | 30 |
-| power | 1 | 24.25 | 8.0 | 195 | 195 | 10 |
-| offset | 2 | 13.2 | 7.5 to 7.9 | 99 to 105 | 203 | 10 |
-| resolve | 2 | 130.2 | 0.36 to 0.41 | 48 to 54 | 101 | 10 |
-| energy | 1 | 8.2 | 2.0 | 17 | 17 | 10 |
+| ramp | 6 | 221 to 229 | 23.3 to 24.4 | 5,258 to 5,544 | 32,171 | 110 |
+| kickback | 3 | 157 to 209 | 13.3 to 15.9 | 2,095 to 2,925 | 7,891 | 70 |
+| model | 6 | not counted |  | 365 to 888 | 3,834 | 30 |
+| convert | 3 | 80.5 | 15.7 to 18.3 | 1,264 to 1,473 | 4,138 | 35 |
+| power | 1 | 24.25 | 14.3 | 348 | 348 | 10 |
+| offset | 2 | 13.2 | 16.2 to 17.0 | 214 to 225 | 439 | 10 |
+| resolve | 2 | 130.2 | 1.96 to 2.45 | 255 to 320 | 574 | 10 |
+| energy | 1 | 8.2 | 4.5 | 37 | 37 | 10 |
 | buffer | 3 | no clock |  | not printed |  | 10 |
-| decoder | 1 | logic only |  | 56 | 56 | 10 |
-| flow | 1 | no simulation |  | 112 | 112 | 20 |
-| memory (slice) | 3 | 135.2 | 0.30 to 0.31 | 40 to 42 | 123 | 10 |
+| decoder | 1 | logic only |  | 131 | 131 | 10 |
+| flow | 1 | no simulation |  | 207 | 207 | 20 |
+| memory (slice) | 3 | 135.2 | 0.65 to 0.71 | 88 to 96 | 274 | 10 |
 
-The kickback CPU is the sum of its line and tap transients. The core's benches that print it took 25,223 s of CPU in all, against 28,527 s in the CI run of revision 08269f9, and the memory bench of the slice 123 s. The plan was at most 20,000 s and 45 minutes, with no run above about 2,000 s, and the ramp row misses it. Both decks of the ramp bench run gear at 1e-4, because 3e-4 moves trip points by more than the 0.5 mV step of its searches and trapezoidal integration moves calibration trip points by up to 2 mV (Design failures, sections Trip points of the whole circuit at a relative tolerance of 3e-4 and Trapezoidal integration in the ramp bench). Its short deck now runs the sparse solver and its whole circuit KLU, and a run took 11.9 to 12.2 s a cycle with six runs sharing the cores (13.5 to 14.3 s before). Its time-out, 70 minutes, follows from these runs (46 minutes of wall time at most) and is above the 45 minutes of the plan. The wall time of a whole `make check` of the final revision was not measured: the clean-clone run of revision 1d92a1c was stopped at 57 minutes with only its ramp runs unfinished, and the last of them had started 21 minutes into the sign-off run. signoff starts the runs in the order of the configuration's rows, the locked rows first, so resolve, kickback, energy and convert take the first workers.
+The kickback CPU is the sum of its line and tap transients. The core's benches that print it took 49,769 s of CPU in all and the memory bench of the slice 274 s. `make check` took 8,451 s (2 h 21 min) of wall time and its child processes 53,015 s of CPU. That is past the plan (at most 20,000 s and 45 minutes, no run above about 2,000 s) and past the 120 minutes within which CI must end. On this machine a flash_core cycle costs 1.6 to 2.0 times what it cost in the CI run of revision 1d92a1c (25,223 s in all, ramp 11.9 to 12.2 s a cycle), and a convert run alone took 1,166 s against 1,400 s in CI, so the machine is slower and not merely shared. The time-outs follow from these runs: a ramp run took 88 to 93 minutes of wall time. Both decks of the ramp bench run gear at 1e-4, because 3e-4 moves trip points by more than the 0.5 mV step of its searches and trapezoidal integration moves calibration trip points by up to 2 mV (Design failures, sections Trip points of the whole circuit at a relative tolerance of 3e-4 and Trapezoidal integration in the ramp bench). Its short deck runs the sparse solver and its whole circuit KLU. signoff starts the runs in the order of the configuration's rows, the locked rows first, so resolve, kickback, energy and convert take the first workers, and the last ramp run started 42 minutes into the sign-off run. Open: CI within the plan, which needs the ramp bench at about half its cost (Design failures, CI past 120 minutes on a slower machine).
+
+The ramp runs by phase, cycles and CPU (s), seeds 1 / 2:
+
+| Phase | Deck | tt | slow | fast |
+|---|---|---|---|---|
+| settling | short | 2, 58 / 56 | 2, 69 / 63 | 2, 83 / 82 |
+| coarse | short | 20, 741 / 758 | 20, 550 / 549 | 20, 661 / 684 |
+| fine | short | 24 / 32, 662 / 919 | 24 / 32, 599 / 756 | 24 / 24, 614 / 614 |
+| warm-up | whole | 4, 71 / 79 | 4, 295 / 213 | 4, 77 / 72 |
+| ramp | whole | 100, 1,937 / 1,908 | 100, 1,926 / 1,916 | 100, 1,935 / 1,951 |
+| latency | whole | 6, 115 / 104 | 6, 108 / 101 | 6, 105 / 110 |
+| corner | whole | 65, 1,492 / 1,452 | 65, 1,347 / 1,428 | 65, 1,549 / 1,487 |
 
 The cost of a cycle, from the cost bench (`make cost`, signoff/cost/cost.toml: 10 measured cycles of flash_core with the extracted slice after 4 of warm-up, the input stepping over full scale in 10 levels, seed 1, each run in its own load of the corner; the tt run on the working tree before revision 2dbb5e7, the slow run of revision 2dbb5e7), per cycle:
 
