@@ -3,8 +3,8 @@
 The deck writes energy.txt with the columns time, vsup, pin (the macro's clk pin, ahead of the
 clock spine), clk_enabled, clk_ends, q_enabled, q_low, q_high and the currents of the measured
 supplies, i_slice_enabled, i_slice_disabled, i_drive_enabled, i_drive_disabled and
-i_drive_reference.  A supply current is positive into
-the source's positive terminal, so the charge drawn from a supply is the negative integral.
+i_drive_reference.  A supply current is positive into the source's positive terminal, so the
+charge drawn from a supply is the negative integral.
 """
 
 import sys
