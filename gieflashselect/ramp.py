@@ -31,10 +31,15 @@ WHOLE_RELTOL = 1e-4
 # solver at slow seed 2, so each load keeps the solver that converges for it
 SHORT_KLU = False
 WHOLE_KLU = True
+# trapezoidal integration takes a third less CPU a cycle than gear and leaves the calibration trip
+# points within the 0.5 mV step of the search
+SHORT_METHOD = "trap"
+WHOLE_METHOD = "trap"
 
 # short deck
 SHORT_WARMUP = 2
-TRANSFER_LEVELS = np.linspace(-0.3, 0.3, 13)
+# linear interpolation between seven levels is within 0.01 mV of thirteen
+TRANSFER_LEVELS = np.linspace(-0.3, 0.3, 7)
 COARSE_HALF = 0.064
 COARSE_STEPS = 5
 FINE_MARGIN = 0.002
@@ -49,6 +54,9 @@ CORNER_WARMUP = 4
 DRIFT_BUDGET = 0.004
 DRIFT_STEPS = 4
 DRIFT_EXTENSIONS = 6
+# the ramp step of 5.05 mV holds the trip point already; three splits of it widened by one split
+# each side, so that a trip point in the step never reads as outside, give 0.84 mV
+CROSSING_STEPS = 3
 
 LOW_MARGIN = 0.008
 
@@ -243,7 +251,7 @@ def plan(latency, fine_groups=2):
         "warmup": CORNER_WARMUP,
         "ramp": RAMP_SAMPLES,
         "latency": latency + 1,
-        "corner": (TAPS + 1) * DRIFT_STEPS + 1,
+        "corner": (TAPS + 1) * CROSSING_STEPS + 1,
     }
 
 
@@ -337,12 +345,12 @@ class Flash:
         self.advance()
 
 
-def write_deck(folder, header, netlist, name, reltol, decoder, core=CORE, klu=True):
+def write_deck(folder, header, netlist, name, reltol, decoder, core=CORE, klu=True, method="gear"):
     lines = [
         f"ramp {name}",
         f".include {header}",
         f".include {netlist}",
-        f".option reltol={reltol:g}" + (" klu" if klu else ""),
+        f".option reltol={reltol:g} method={method}" + (" klu" if klu else ""),
     ]
     # a drawn slice comes extracted in the netlist, in place of its schematic
     drawn = "slice" in subcircuits(Path(netlist).read_text())
@@ -404,7 +412,8 @@ def short_core(text):
 def write_short_deck(folder, header, netlist, reltol):
     core = folder / "short_core.spice"
     core.write_text(short_core(CORE.read_text()))
-    return write_deck(folder, header, netlist, "short", reltol, decoder=False, core=core, klu=SHORT_KLU)
+    return write_deck(folder, header, netlist, "short", reltol, decoder=False, core=core, klu=SHORT_KLU,
+                      method=SHORT_METHOD)
 
 
 class Transfer:
@@ -463,7 +472,8 @@ class Short:
         self.period = 1.0 / fclk
         self.end = (end_cycles + 1) * self.period
         self.cycle = -1
-        self.enabled = np.zeros(SLICES, dtype=bool)
+        # the deck enables every slice, so the first pattern sets all 60 enables
+        self.enabled = None
         self.phase = None
         self.cycles = Counter()
         self.cpu = Counter()
@@ -481,7 +491,8 @@ class Short:
 
     def set_enables(self, enabled):
         enabled = np.asarray(enabled, dtype=bool)
-        for index in np.nonzero(enabled != self.enabled)[0]:
+        changed = np.ones(SLICES, dtype=bool) if self.enabled is None else enabled != self.enabled
+        for index in np.nonzero(changed)[0]:
             self.session.command(f"alter venable{index} dc = {self.vdd if enabled[index] else 0.0:.4f}")
         self.enabled = enabled.copy()
 
@@ -669,22 +680,28 @@ def choose(refined):
     return np.array([selection.nearest(refined[tap - 1], tap) for tap in range(1, TAPS + 1)])
 
 
-def corner_centres(levels, decisions, selected, calibration):
-    """Centre of each selected slice's corner bracket: the middle of the ramp step at which it first
-    decides 1, which follows a 0 as a probe of the bisection does, or its calibration trip point
-    where the ramp does not cross it."""
-    centres = np.array(calibration, dtype=float)
+def corner_brackets(levels, decisions, selected, calibration):
+    """Each selected slice's corner bracket as (low, high, steps): the ramp step at which it first
+    decides 1, which follows a 0 as a probe of the bisection does, widened by one split each side
+    and split CROSSING_STEPS times, or DRIFT_BUDGET about its calibration trip point where the
+    ramp does not cross it."""
+    brackets = []
     for tap in range(1, TAPS + 1):
         ones = np.flatnonzero(decisions[:, slice_index(tap, selected[tap - 1])])
         if ones.size and ones[0] > 0:
-            centres[tap - 1] = 0.5 * (levels[ones[0] - 1] + levels[ones[0]])
-    return centres
+            low, high = levels[ones[0] - 1], levels[ones[0]]
+            split = (high - low) / (2 ** CROSSING_STEPS - 2)
+            brackets.append((low - split, high + split, CROSSING_STEPS))
+        else:
+            centre = calibration[tap - 1]
+            brackets.append((centre - DRIFT_BUDGET, centre + DRIFT_BUDGET, DRIFT_STEPS))
+    return brackets
 
 
-def corner_trips(flash, selected, centres):
+def corner_trips(flash, selected, brackets):
     flash.phase = "corner"
-    jobs = [Job(slice_index(tap, selected[tap - 1]), centres[tap - 1] - DRIFT_BUDGET, centres[tap - 1] + DRIFT_BUDGET,
-                DRIFT_STEPS, DRIFT_EXTENSIONS) for tap in range(1, TAPS + 1)]
+    jobs = [Job(slice_index(tap, selected[tap - 1]), low, high, steps, DRIFT_EXTENSIONS)
+            for tap, (low, high, steps) in zip(range(1, TAPS + 1), brackets)]
     return np.array(bisect_together(flash, jobs))
 
 
@@ -721,7 +738,8 @@ def main():
     latency = decoder_latency()
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     short_deck = write_short_deck(folder, header, netlist, SHORT_RELTOL)
-    convert_deck = write_deck(folder, header, netlist, "convert", WHOLE_RELTOL, decoder=True, klu=WHOLE_KLU)
+    convert_deck = write_deck(folder, header, netlist, "convert", WHOLE_RELTOL, decoder=True, klu=WHOLE_KLU,
+                              method=WHOLE_METHOD)
     short_cycles = SHORT_WARMUP + COARSE_STEPS * COPIES + MOST_FINE_GROUPS * 2 * FINE_STEPS * (FINE_EXTENSIONS + 1) + 2
     convert_cycles = CORNER_WARMUP + (TAPS + 1) * DRIFT_STEPS * (DRIFT_EXTENSIONS + 1) + 1 + RAMP_SAMPLES + latency + 4
     saved = [f"q{index}" for index in range(SLICES)] + ["vdd"]
@@ -768,10 +786,10 @@ def main():
     check_conditions(corner_conditions, temp, vdd)
     check_followed(search_conditions, corner_conditions)
 
-    # the ramp first, so that each corner bracket starts about the slice's own crossing; at slow
-    # the trip points move by up to 28 mV, which costs a bracket four extensions about calibration
+    # the ramp first, so that each corner bracket is the slice's own crossing; at slow the trip
+    # points move by up to 13 mV, which would cost a bracket about calibration extensions
     levels, decisions, codes = ramp(converting, latency)
-    corner = corner_trips(converting, selected, corner_centres(levels, decisions, selected, calibration))
+    corner = corner_trips(converting, selected, corner_brackets(levels, decisions, selected, calibration))
     usage = resource.getrusage(resource.RUSAGE_SELF)
     session.close()
     benches = (short, converting)

@@ -604,12 +604,12 @@ def test_fine_search_probes_after_a_low_decision_of_the_same_group():
 def test_plan_of_a_ramp_run():
     planned = ramp.plan(5)
     assert tuple(planned) == ramp.PHASES
-    assert planned["coarse"] == 20 and planned["fine"] == 16 and planned["corner"] == 65
-    assert 210 <= sum(planned.values()) <= 225
+    assert planned["coarse"] == 20 and planned["fine"] == 16 and planned["corner"] == 49
+    assert 190 <= sum(planned.values()) <= 205
     assert ramp.plan(7)["latency"] - ramp.plan(5)["latency"] == 2
 
 
-def test_corner_centres_from_the_first_crossing_of_the_ramp():
+def test_corner_brackets_from_the_first_crossing_of_the_ramp():
     levels = ramp.ramp_levels()
     selected = np.array([1] * TAPS)
     calibration = selection.thresholds() + 1e-3
@@ -621,29 +621,52 @@ def test_corner_centres_from_the_first_crossing_of_the_ramp():
     decisions[:, slice_index(3, 1)] = 1
     decisions[:, slice_index(4, 1)] = 0
     decisions[:, slice_index(5, 0)] = 1
-    centres = ramp.corner_centres(levels, decisions, selected, calibration)
+    brackets = ramp.corner_brackets(levels, decisions, selected, calibration)
+    split = (levels[1] - levels[0]) / 6
     for tap in (1, 2, 5, 15):
-        assert centres[tap - 1] == pytest.approx(0.5 * (levels[6 * tap - 1] + levels[6 * tap]))
-    assert centres[2] == calibration[2] and centres[3] == calibration[3]
+        low, high, steps = brackets[tap - 1]
+        assert (low, high) == pytest.approx((levels[6 * tap - 1] - split, levels[6 * tap] + split))
+        assert steps == ramp.CROSSING_STEPS == 3
+    for tap in (3, 4):
+        low, high, steps = brackets[tap - 1]
+        assert (low, high) == pytest.approx((calibration[tap - 1] - ramp.DRIFT_BUDGET, calibration[tap - 1] + ramp.DRIFT_BUDGET))
+        assert steps == ramp.DRIFT_STEPS
 
 
-def test_corner_search_after_the_ramp_needs_no_extension():
+def test_crossing_bracket_resolution():
+    step = ramp.ramp_levels()[1] - ramp.ramp_levels()[0]
+    assert 0.8e-3 <= step / (2 ** ramp.CROSSING_STEPS - 2) <= 0.85e-3
+
+
+@pytest.mark.parametrize("shift", [0.0, 0.6e-3, -0.8e-3, 3e-3])
+def test_corner_search_after_the_ramp(shift):
     trips = selection.thresholds()[:, None] + np.zeros((TAPS, COPIES))
     corner = trips.copy()
     corner[:, 1] += np.linspace(-28e-3, 9e-3, TAPS)
-    flash = Die(corner, corner)
+    flash = Die(corner.copy(), corner.copy())
     selected = np.array([1] * TAPS)
     flash.set_enables(ramp.one_a_tap(selected))
     flash.phase = "warmup"
     flash.convert(ramp.ramp_levels()[0])
     levels, decisions, codes = ramp.ramp(flash, flash.latency)
-    centres = ramp.corner_centres(levels, decisions, selected, trips[:, 1])
-    found = ramp.corner_trips(flash, selected, centres)
-    assert np.abs(found - corner[:, 1]).max() <= 0.5e-3
-    assert flash.extended["corner"] == 0
-    # about calibration the same search extends its brackets
+    brackets = ramp.corner_brackets(levels, decisions, selected, trips[:, 1])
+    # the corner search sees each trip point `shift` away from where the ramp crossed it
+    flash.firing_one[[slice_index(tap, 1) for tap in range(1, TAPS + 1)]] += shift
+    found = ramp.corner_trips(flash, selected, brackets)
+    resolution = (brackets[0][1] - brackets[0][0]) / 2 ** ramp.CROSSING_STEPS
+    assert np.abs(found - corner[:, 1] - shift).max() <= resolution / 2 + 1e-12
+    # only a trip point that has left its ramp step extends its bracket
+    split = resolution
+    left = [not low + split < trip + shift < high - split for (low, high, _), trip in zip(brackets, corner[:, 1])]
+    assert (flash.extended["corner"] > 0) == any(left)
+    if shift == 0:
+        assert not any(left) and flash.cycles["corner"] == ramp.plan(flash.latency)["corner"]
+    if shift == 3e-3:
+        assert any(left)
+    # about calibration the search extends its brackets
     flash.extended.clear()
-    ramp.corner_trips(flash, selected, trips[:, 1])
+    wide = [(centre - ramp.DRIFT_BUDGET, centre + ramp.DRIFT_BUDGET, ramp.DRIFT_STEPS) for centre in trips[:, 1]]
+    ramp.corner_trips(flash, selected, wide)
     assert flash.extended["corner"] > 4
 
 
@@ -658,3 +681,40 @@ def test_nodesets_hold_every_output_latch_at_q_low():
         ".nodeset v(xcore.xslice0.xlatch.state)=1 v(xcore.xslice0.xlatch.state_b)=0",
         ".nodeset v(xcore.xslice1.xlatch.state)=1 v(xcore.xslice1.xlatch.state_b)=0",
     ]
+
+
+class Commands:
+    def __init__(self):
+        self.sent = []
+
+    def command(self, text):
+        self.sent.append(text)
+
+
+def enables_sent(session):
+    found = {}
+    for text in session.sent:
+        words = text.split()
+        if words[:1] == ["alter"] and words[1].startswith("venable"):
+            found[int(words[1].removeprefix("venable"))] = float(words[-1])
+    return found
+
+
+def test_short_deck_first_pattern_disables_every_other_slice():
+    session = Commands()
+    short = ramp.Short(session, 1.2, 500e6, 10)
+    group = ramp.copy_groups()[2]
+    short.set_enables(ramp.pattern(group))
+    first = enables_sent(session)
+    assert sorted(first) == list(range(SLICES))
+    assert {index for index, value in first.items() if value == pytest.approx(1.2)} == set(group)
+    assert all(value == 0.0 for index, value in first.items() if index not in group)
+    # then only the slices that change
+    session.sent.clear()
+    short.set_enables(ramp.pattern(ramp.copy_groups()[3]))
+    second = enables_sent(session)
+    assert len(second) == 2 * TAPS
+    assert {index for index, value in second.items() if value > 0} == set(ramp.copy_groups()[3])
+    session.sent.clear()
+    short.set_enables(ramp.pattern(ramp.copy_groups()[3]))
+    assert enables_sent(session) == {}
