@@ -44,11 +44,26 @@ test: deps cosim
 convert: deps cosim layout
 	signoff sim signoff/gieflashselect.toml convert --corner tt
 
-check: test layout
+# the tests and each configuration run side by side, since the core's last ramp runs leave cores
+# idle; each log is printed once its run has ended, the core's and the slice's in name order
+check: deps cosim layout
+	@mkdir -p build/check; \
+	$(PYTHON) -m pytest -q > build/check/pytest.log 2>&1 & tests=$$!; \
+	runs=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  log=build/check/$$(basename $$config .toml).log; \
+	  echo "signoff run $$config > $$log"; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	done; \
+	status=0; \
+	wait $$tests || status=1; \
+	cat build/check/pytest.log; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  cat $${run#*:}; \
+	done; \
+	exit $$status
 
 .PHONY: layout layout-png
 
