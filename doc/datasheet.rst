@@ -97,7 +97,7 @@ The corners of the sign-off runs are tt (tt devices, 1.2 V, 27 C), slow (ss, 1.0
 Electrical characteristics
 --------------------------
 
-Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. Every figure is from the clean-clone CI run of revision 00e14c1 (build/signoff/gieflashselect/spec of that clone). The time for the comparator outputs to come vdd/2 apart was read from that run's resolve records by a one-off script, and no row judges it. Their slice netlists were extracted from the slice drawn with the source pull-ups, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
+Figures are the minimum and maximum over the three corners and, where the bench draws mismatch, seeds 1 and 2. The typical figure is tt at seed 1. The source column says whether a figure comes from the model, from the schematic or from a netlist with the extracted slice. Every figure is from the clean-clone CI run of revision 5ee0809 (build/signoff/gieflashselect/spec of that clone). The time for the comparator outputs to come vdd/2 apart was read from that run's resolve records by a one-off script, and no row judges it. Their slice netlists were extracted from the slice drawn with the source pull-ups, while the input buffer, ladder, clock spine and decoder were simulated from their schematics and RTL. The model rows compare or use the model bench's Monte Carlo of 1000 dies a run.
 
 .. list-table::
    :header-rows: 1
@@ -138,16 +138,16 @@ Figures are the minimum and maximum over the three corners and, where the bench 
      - 0 max
      - extracted
    * - Drift of a selected trip point to the corner
-     - 0.63
      - 1.07
-     - 12.58
+     - 1.07
+     - 13.34
      - mV
      - 4 max
      - extracted
    * - Selected trip point from its threshold after calibration
-     - 3.87
-     - 6.36
-     - 13.07
+     - 3.83
+     - 5.85
+     - 14.09
      - mV
      - 
      - extracted
@@ -315,7 +315,7 @@ Calibration is done once, at power-up conditions (1.2 V and about 27 C), through
 3. Bisect the trip points of the enabled slices together, five steps within a bracket of 8 mV either side of each corrected value. A round has one cycle with the input below every bracket, then one cycle a slice with the input at its probe, in rising order, and q[s] is read just before the clock edge after its probe. A bracket is moved out up to three times when the trip point lies outside it. Where another copy of a tap is predicted within half a staircase step plus twice the spread of the correction of the best bisected one, it is bisected too (two such copies at most).
 4. At each tap k, enable the bisected copy whose trip point is nearest (k - 8) x 31.25 mV, and clear the other 45 en bits.
 
-The ramp bench (gieflashselect/ramp.py) does not run this procedure cycle for cycle. It measures the trip point of every copy at 1.2 V and 27 C on the corner's process on a short deck of the same netlist, in which each slice's input pair carries its own offset source in series with the signal lines. The four copy patterns (one slice a tap, as in a conversion) fire in turn, so 15 slices are bisected at once: five coarse steps of each pattern, then four fine steps of the two nearest candidates of each tap, each probe after a cycle below its bracket as in step 3. A load of the whole circuit at the corner then converts a 100-cycle ramp with the chosen enables and bisects the 15 selected trip points again, each in a bracket about the step at which the ramp first trips it. Both loads run at a relative tolerance of 1e-4 and are checked to draw the same mismatch. The selection must be repeated when the supply or temperature of operation moves the trip points by more than the drift given above.
+The ramp bench (gieflashselect/ramp.py) does not run this procedure cycle for cycle. It measures the trip point of every copy at 1.2 V and 27 C on the corner's process on a short deck of the same netlist, in which each slice's input pair carries its own offset source in series with the signal lines. The four copy patterns (one slice a tap, as in a conversion) fire in turn, so 15 slices are bisected at once: five coarse steps of each pattern, then four fine steps of the two nearest candidates of each tap, each probe after a cycle below its bracket as in step 3. A load of the whole circuit at the corner then converts a 100-cycle ramp with the chosen enables and bisects the 15 selected trip points again in three steps, each within the ramp step at which the ramp first trips it, widened by a sixth of that step either side. Both loads integrate trapezoidally at a relative tolerance of 1e-4 and are checked to draw the same mismatch. The selection must be repeated when the supply or temperature of operation moves the trip points by more than the drift given above.
 
 Power
 -----
@@ -379,7 +379,7 @@ The comparator noise is an estimate, because ngspice has no periodic noise analy
 Plots
 -----
 
-The plots are drawn by ``make plots RUNS=...`` from run folders of the ramp runs of revision ff24d0b and the CI run of revision 1d92a1c, whose plotted benches are the same as in revision 00e14c1 and gave the same figures.
+The plots are drawn by ``make plots RUNS=...`` from the run folders of the clean-clone CI run of revision 5ee0809.
 
 .. list-table::
    :header-rows: 1

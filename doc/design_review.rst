@@ -163,7 +163,7 @@ Findings F to J concern the extracted slice and the sign-off runs as they stood,
      - CI took 96 minutes on 8 cores and about 35,700 s of CPU, against the 120 minutes past which a run does not land. The six ramp runs of 3,200 to 4,000 s set its length.
      - high
      - CI at most 45 minutes on 8 cores and 20,000 s of CPU, planned as a table of runs by cycles and measured cost a cycle, with the trip search on a short deck.
-     - The table of runs in the README (Verification) and the wall time of the clean-clone CI run named there. Each bench's time-out follows from its row. Open: the CI run of revision 08269f9 took 1 h 21 min and 28,527 s of CPU, because the six ramp runs keep gear at 1e-4 (2,946 to 3,374 s each). With the redrawn slice the ramp's short deck runs the sparse solver (2,635 to 2,735 s a ramp run), and no whole clean-clone run of the final revision was timed.
+     - The table of runs in the README (Verification) and the wall time of the clean-clone CI run named there. Each bench's time-out follows from its row. Open: that run (revision 5ee0809) took 1 h 41 min and 38,906 s of CPU on a machine on which a flash_core cycle costs 1.6 to 2 times what it did in the CI run of revision 1d92a1c, and its sixth ramp run waits for the first kickback run.
    * - H
      - A search step's input might not be settled at slow, where the selected trip points moved by up to 27 mV from calibration.
      - high
@@ -193,7 +193,7 @@ Findings F to J concern the extracted slice and the sign-off runs as they stood,
      - The CPU limits of the benches did not add up: a ramp run with its search on the whole circuit needs at least about 233 cycles, and the kickback bench about 45 cycles for each of three conditions.
      - high
      - A table of runs by cycles and measured cost a cycle, summing under 20,000 s, the longest run under about 2,000 s, time-outs from the table.
-     - The table of runs in the README (Verification), measured in the clean-clone CI run named there, and the cost bench (signoff/cost/cost.toml, `make cost`). Open for the ramp bench, whose runs are above 2,000 s; kickback and convert are below it since their trapezoidal integration.
+     - The table of runs in the README (Verification), measured in the clean-clone CI run named there, and the cost bench (signoff/cost/cost.toml, `make cost`). Open: on the machine of that run the ramp runs (3,149 to 3,485 s) and two kickback runs are above 2,000 s, and CI takes 101 minutes.
    * - 18
      - The convert bench fails an aperture outside 0 to 0.6 ns, and slow measures 0.58 ns, so a wider latch (0.68 ns) breaks the bound.
      - medium

@@ -223,6 +223,9 @@ Trip points of the whole circuit at a relative tolerance of 3e-4
 
    The whole circuit at 3e-4 also made the ramp's codes: a scratch run of the ramp bench at tt with the whole circuit at 1e-4 (both seeds) gave no reversal, 100% model agreement and a drift of 0.75 mV, where 3e-4 had given 1 reversal, 98% and 2.75 mV at seed 1. Fix: both decks run at 1e-4, because only 1e-4 keeps a trip point within the 0.5 mV step of the searches, and the search conditions on the slow process (1.2 V and 27 C) were not measured apart. A cycle then costs about 1.5 times as much (607 against 409 Newton iterations at tt, cost bench), and a ramp run about 2,800 to 3,000 s of CPU with the machine loaded, which takes it past the 45 minutes planned for a run (Simulation time, Ramp run past 45 minutes at 1e-4).
 
+Short deck firing every slice
+   The short deck enables every slice through its en_copy parameters, and the search changed only the enables that differ from its last pattern, starting from none enabled. Its first pattern therefore set the 15 enables of that pattern and left the other 45 slices firing through the whole search, where one slice a tap was meant, as in a conversion. It was found in reading the search for the cost of its cycles. Fix: the first pattern sets all 60 enables (tests/test_ramp.py, with a recording session). With one slice a tap firing, the calibration trip points moved from those of the CI run of revision 00e14c1 by 0.0 mV on average, with no slope over the taps (at most 0.012 mV a tap) and by 1.53 mV at most at one copy, and 73 of 75 taps kept their selected copy (ramp runs of the working tree after revision 0196b2d, five runs), so the kick of 60 slices no longer moves the selection as it did in the first cut.
+
 Decision read while the slice was still deciding
    At slow, q of some slices had not settled 1.25 ns after the edge in the first cycle, and the bench stopped. A slice that close to its trip point decides within the bisection's own resolution. Fix: such a decision is taken as it stands and counted (unsettled_reads).
 
@@ -259,6 +262,8 @@ Trapezoidal integration in the ramp bench
 
    The ramp bench with both decks at trapezoidal 1e-4 (scratch runs of the working tree after dae21fb, extracted slice, ten runs on the eight cores) then gave, tt seeds 1 and 2 and slow seeds 1 and 2 against the CI run of revision b76c1cf: model agreement 97, 99, 62 and 66% against 100, 100, 67 and 70%, model code difference 1, 1, 2 and 2 against 0, 0, 2 and 1, reversals 0, 0, 27 and 25 against 0, 0, 31 and 24, drift 1.75, 1.09, 25.25 and 15.38 mV against 0.55, 0.59, 24.63 and 16.38 mV, in 2,172, 2,119, 2,643 and 2,417 s of CPU against 2,966, 3,104, 3,321 and 3,125 s. On the short deck the calibration trip points of the other copies moved by -2.0 to +1.0 mV against gear (tt seed 1, 28 candidates), and the drift at tt, where search and corner share their conditions, grew from 0.55 to 1.75 mV, so trapezoidal integration does not hold the ramp's figures. Not kept: the ramp bench stays on gear at 1e-4.
 
+   Tried again once the source pull-ups had removed the comparator's memory. The short deck at trapezoidal 1e-4 gave calibration trip points within one 0.5 mV search step of gear (rms 0.27 and 0.35 mV over 25 and 24 candidates, tt and slow seed 1, scratch runs) and the same selected copy at 29 of 30 taps, in 16 to 18 s a cycle against 21 to 27 s. The whole circuit at trapezoidal 1e-4 (ramp runs of the working tree after revision 0196b2d, short deck on gear, six runs at once) gave every locked ramp row as gear did in the CI run of revision 00e14c1: 16 codes, no reversal, model agreement 100, 100, 100, 99, 99 and 100% and a largest difference of 0, 0, 0, 1, 1 and 0 codes (tt, slow and fast, seeds 1 and 2), with the corner trip points within 0.86 mV of gear but one copy (1.51 mV, slow seed 2), at 13 to 15 s a cycle against 19 to 20 s. Kept: both decks integrate trapezoidally at 1e-4.
+
 Kickback and conversion at trapezoidal 1e-4
    The kickback bench ran its tap blocks at 3e-4 at tt and at 1e-4 at slow and fast, the tolerance chosen in the deck by the supply, and the 60-firing line kick was no longer printed. Scratch runs of the kickback bench with every transient at trapezoidal 1e-4 and with gear at 5e-5 (working tree after revision dae21fb, extracted slice) against the CI run of revision b76c1cf gave these tap figures:
 
@@ -275,7 +280,7 @@ Kickback and conversion at trapezoidal 1e-4
    The 15-firing line kick read 4.96, 2.38 and 7.58 mV at trapezoidal 1e-4, 5.03, 2.61 and 7.85 mV at gear 5e-5 and 4.84, 2.46 and 7.57 mV at gear 1e-4 (tt, slow, fast). The 60-firing tap block took 83, 75 and 80 accepted time points a cycle at trapezoidal 1e-4 against 77 (gear 3e-4), 100 and 105 (gear 1e-4), and the line block 71 to 78 against 96 to 106. The convert bench at trapezoidal 1e-4 gave the same 64 codes, ENOB and aperture as gear at every corner. Fix: the kickback and convert decks integrate trapezoidally at 1e-4 at every corner, the kickback deck again saves the signal lines in its 60-firing run and prints line_cm_60_mv and line_dm_60_mv, and the kickback time-out is 60 minutes. In the clean-clone CI run of revision 08269f9 a kickback run took 1,281 to 1,705 s and a convert run 704 to 796 s of CPU, against 1,841 to 2,578 and 1,216 to 1,375 s in that of revision b76c1cf, and CI 1 h 21 min against 1 h 29 min. The ramp runs (2,946 to 3,374 s) keep CI above its 45 minutes (Ramp run past 45 minutes at 1e-4).
 
 CI past 120 minutes on a slower machine
-   The first clean-clone CI run of revision e13db53 was stopped at 71 minutes. On its machine (eight cores, Intel Xeon at 2.0 GHz under KVM) a convert run took 1,186 to 1,402 s and a kickback run 2,214 to 3,055 s against 649 to 734 and 1,124 to 1,611 s in the CI run of revision 1d92a1c, and a ramp run went at 16 to 28 s a cycle on the whole circuit and about 39 s on the short deck, so its first ramp run could not end inside its 70-minute time-out. A convert run alone on that machine took 1,166 s, so the machine is slower and not merely shared. Fix: time-outs from these runs (ramp 110, kickback 70, model 30 and convert 35 minutes). The CI run of revision 00e14c1 then passed with every miss on the pending list, in 8,451 s of wall time and 53,015 s of CPU, its ramp runs taking 88 to 93 minutes. That is past the 120 minutes within which CI must end. Open: the ramp bench at about half its cost, since it is 65% of the CPU and its last run starts 42 minutes in.
+   The first clean-clone CI run of revision e13db53 was stopped at 71 minutes. On its machine (eight cores, Intel Xeon at 2.0 GHz under KVM) a convert run took 1,186 to 1,402 s and a kickback run 2,214 to 3,055 s against 649 to 734 and 1,124 to 1,611 s in the CI run of revision 1d92a1c, and a ramp run went at 16 to 28 s a cycle on the whole circuit and about 39 s on the short deck, so its first ramp run could not end inside its 70-minute time-out. A convert run alone on that machine took 1,166 s, so the machine is slower and not merely shared. Fix: time-outs from these runs (ramp 110, kickback 70, model 30 and convert 35 minutes). The CI run of revision 00e14c1 then passed with every miss on the pending list, in 8,451 s of wall time and 53,015 s of CPU, its ramp runs taking 88 to 93 minutes. That is past the 120 minutes within which CI must end. Fix: the short deck fires one slice a tap as intended (Short deck firing every slice), both decks of the ramp bench integrate trapezoidally (Trapezoidal integration in the ramp bench), the corner search starts from the ramp step and takes 49 cycles in place of 65, the transfer is taken at 7 levels in place of 13, and ``make check`` runs the tests and the slice's configuration beside the core's. In the clean-clone CI run of revision 5ee0809 a ramp run took 197 to 203 cycles and 3,149 to 3,485 s of CPU (53 to 58 minutes of wall time), and ``make check`` 6,032 s of wall time and 38,906 s of CPU, 19 minutes inside the 120. Open: the plan's 45 minutes and 20,000 s. The sixth ramp run waits for the first kickback run to end, about 40 minutes in, because the locked rows start resolve, kickback, energy and convert first. The next levers are the kickback bench's second input condition as a bench of its own, so that the sixth ramp run starts when convert ends, and a fine search without its low cycles, which the memory row (at most 0.5 mV) would then have to carry.
 
 Decks without a thread count
    The first decks did not set ``num_threads``, so the thread count of a run was left to the build. Fix: every deck sets ``num_threads=1``.

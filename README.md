@@ -61,7 +61,7 @@ Slice s = 4(k - 1) + j serves tap k (1 to 15) as its copy j (0 to 3). Its refere
 
 ## Results
 
-The core's figures below come from `make check` of revision 00e14c1 on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), with the extracted slice drawn with the source pull-ups (circuits and layout of revision 8291d40), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. The core's configuration ended in SIGNOFF OPEN, every row that failed standing in signoff/pending, and the slice's in SIGNOFF PASS.
+The core's figures below come from `make check` of revision 5ee0809 on a clean clone with an empty HOME (build/signoff/gieflashselect/spec), with the extracted slice drawn with the source pull-ups (circuits and layout of revision 8291d40), at the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), fast (ff, 1.32 V, 105 C). Every bench that instantiates a slice simulated the slice's extracted netlist (Magic, capacitance only), and the input buffer, ladder, clock spine and decoder are simulated from their schematics and RTL. The sign-off table labels these rows "met on the schematic" all the same. Seeds 1 and 2 are the mismatch samples of the rows that have them. The core's configuration ended in SIGNOFF OPEN, every row that failed standing in signoff/pending, and the slice's in SIGNOFF PASS.
 
 | Row | Figure | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -91,10 +91,10 @@ The core's figures below come from `make check` of revision 00e14c1 on a clean c
 |  | model.drift_sigma_mv, model.drift_slope, seeds 1 / 2 |  | 0 | 4.51, 0.21 / 4.18, 0.14 | 1.37, -0.03 / 1.42, -0.02 |
 |  | model.cpu_s, seeds 1 / 2 |  | 211 / 186 | 495 / 482 | 350 / 370 |
 | ramp_monotone | ramp.code_reversals, seeds 1 / 2 | 0 max | 0 / 0 | 0 / 0 | 0 / 0 |
-| ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 1.07 / 0.63 | 12.58 / 12.34 (open) | 2.74 / 2.96 |
-|  | ramp.selected_error_max_mv, seeds 1 / 2 |  | 6.36 / 12.05 | 6.87 / 11.02 | 3.87 / 13.07 |
-|  | ramp.cycles, seeds 1 / 2 |  | 221 / 229 | 221 / 229 | 221 / 221 |
-|  | ramp.cpu_s, seeds 1 / 2 |  | 2,651 / 2,731 | 2,635 / 2,735 | 2,701 / 2,680 |
+| ramp_drift | ramp.drift_max_mv, seeds 1 / 2 | 4 max | 1.07 / 1.17 | 13.25 / 13.34 (open) | 3.07 / 2.38 |
+|  | ramp.selected_error_max_mv, seeds 1 / 2 |  | 5.85 / 12.56 | 6.36 / 11.02 | 3.83 / 14.09 |
+|  | ramp.cycles, seeds 1 / 2 |  | 197 / 197 | 197 / 203 | 203 / 197 |
+|  | ramp.cpu_s, seeds 1 / 2 |  | 3,331 / 3,312 | 3,149 / 3,289 | 3,485 / 3,389 |
 | buffer_end_tap | buffer.end_tap_error_mv | 0.5 max | 0.054 | 0.109 | 0.142 |
 | buffer_gain | buffer.gain | 0.95 min | 0.978 | 0.975 | 0.978 |
 | buffer_headroom | buffer.headroom_v | 0.2 min | 0.460 | 0.250 | 0.695 |
@@ -105,9 +105,9 @@ The core's figures below come from `make check` of revision 00e14c1 on a clean c
 | decoder_setup, decoder_hold | flow.setup_slack_ns, flow.hold_slack_ns (worst of slow and fast) | 0 min | 0.190, 0.123 |  |  |
 | decoder_power (stretch) | flow.power_mw |  | 9.60 |  |  |
 
-The buffer rows simulate no slice, so they are schematic figures. resolve.delay_ns, like the slice's decision.delay_ns, is the time from the slice clock edge to the first fall of the deciding comparator output through vdd/2. At that instant both outputs are still falling together (0.52 to 0.54 V at slow), so neither bench measures the decision itself. In the waveforms of the resolve runs above the outputs come vdd/2 apart 0.827 to 0.853 ns after the slice clock at -40 C and 0.841 to 0.853 ns at 105 C (read from the bench's records outside the bench, no row judges it). The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 221 to 229 cycles, of which 46 to 54 are on the short deck. Both of its loads run gear integration at a relative tolerance of 1e-4 (Design failures, section Trapezoidal integration in the ramp bench), the short deck on the sparse solver and the whole circuit on KLU, where each load's operating points converge on the redrawn slice. The model bench prints each copy's move from 1.2 V and 27 C to the corner as model.drift_sigma_mv (the spread left about the fit on the copy's offset) and model.drift_slope.
+The buffer rows simulate no slice, so they are schematic figures. resolve.delay_ns, like the slice's decision.delay_ns, is the time from the slice clock edge to the first fall of the deciding comparator output through vdd/2. At that instant both outputs are still falling together (0.52 to 0.54 V at slow), so neither bench measures the decision itself. In the waveforms of the resolve runs above the outputs come vdd/2 apart 0.827 to 0.853 ns after the slice clock at -40 C and 0.841 to 0.853 ns at 105 C (read from the bench's records outside the bench, no row judges it). The ramp bench searches and selects at 1.2 V and 27 C on the corner's process, then converts at the corner's supply and temperature with those enables. ramp.selected_error_max_mv is the largest distance of a selected trip point from its ideal threshold after calibration, and ramp.drift_max_mv the largest move of a selected trip point from calibration to the corner. A ramp run takes 197 to 203 cycles, of which 38 are on the short deck, where one slice a tap fires at a time. Both of its loads integrate trapezoidally at a relative tolerance of 1e-4 (Design failures, section Trapezoidal integration in the ramp bench), the short deck on the sparse solver and the whole circuit on KLU, where each load's operating points converge on the redrawn slice. The corner search bisects each selected trip point in three steps within the ramp step at which the slice first decides 1, widened by a sixth of that step either side, so ramp.drift_max_mv is resolved to 0.84 mV. The model bench prints each copy's move from 1.2 V and 27 C to the corner as model.drift_sigma_mv (the spread left about the fit on the copy's offset) and model.drift_slope.
 
-Against the last CI run before the pull-ups (revision 08269f9, the same benches on the slice without them) the slow corner changed most: code reversals 31 and 24 to 0 and 0, model agreement 67 and 70% to 100 and 99%, the largest model code difference 2 and 1 to 0 and 1, the drift 24.63 and 16.38 mV to 12.58 and 12.34 mV, and the aperture 0.581 to 0.457 ns. The model yield at slow went from 94.2 and 84.0% to 83.4 and 87.3%, because the drift left is each copy's offset moving with supply and temperature, which the pull-ups do not touch. The tap kick rose from 1.29, 0.75 and 2.03 mV to 1.35, 0.80 and 2.11 mV (tt, slow, fast) and the signal-line kick from 4.96, 2.38 and 7.58 mV to 4.86, 2.32 and 8.04 mV, and q settles 0.06 ns later at slow, since a 2 mV decision no longer borrows overdrive from the decision before it (Design failures, Resolve time without the memory). The ENOB at tt fell from 3.95 to 3.91 bit with one code of error.
+Against the last CI run before the pull-ups (revision 08269f9, the same benches on the slice without them) the slow corner changed most: code reversals 31 and 24 to 0 and 0, model agreement 67 and 70% to 100 and 99%, the largest model code difference 2 and 1 to 0 and 1, the drift 24.63 and 16.38 mV to 12.58 and 12.34 mV (ramp runs of revision ff24d0b, gear integration), and the aperture 0.581 to 0.457 ns. The model yield at slow went from 94.2 and 84.0% to 83.4 and 87.3%, because the drift left is each copy's offset moving with supply and temperature, which the pull-ups do not touch. The tap kick rose from 1.29, 0.75 and 2.03 mV to 1.35, 0.80 and 2.11 mV (tt, slow, fast) and the signal-line kick from 4.96, 2.38 and 7.58 mV to 4.86, 2.32 and 8.04 mV, and q settles 0.06 ns later at slow, since a 2 mV decision no longer borrows overdrive from the decision before it (Design failures, Resolve time without the memory). The ENOB at tt fell from 3.95 to 3.91 bit with one code of error.
 
 The same benches on the schematic of the slice without the pull-ups (clean-clone run of revision 1e4b420) gave 0 reversals at tt, 7 and 2 at slow, a drift of 0.75 / 0.25, 8.75 / 11.75 and 4.75 / 5.25 mV, an aperture of 0.500 ns at slow and a signal-line kick of 4.99, 2.78 and 7.61 mV.
 
@@ -117,14 +117,14 @@ The slice is drawn (layout/slice.py, doc/slice_layout.png) and signed off alone 
 |---|---|---|
 | size | 29.19 x 10.00 um | `make layout` |
 | wiring | 43.2 fF (outp 5.6, outn 5.6, clkc 4.2, sourcep 1.9, sourcen 1.9) | `signoff extract signoff/slice.toml slice`, revision 8291d40 |
-| decision.delay_ns, tt / slow / fast | 0.258 / 0.362 / 0.313 (0.9 max) | `signoff run signoff/slice.toml` in the CI run of revision 00e14c1 |
+| decision.delay_ns, tt / slow / fast | 0.258 / 0.362 / 0.313 (0.9 max) | `signoff run signoff/slice.toml` in the CI run of revision 5ee0809 |
 | memory.memory_mv, tt / slow / fast | 0.015 / 0.103 / 0.029 (0.5 max) | same |
 | memory.memory_mv with the planted fault, tt / slow / fast | 2.75 / 15.32 / 1.39 | same |
 | resolve trip point at tap 8, slow, -40 / 105 C | -0.02 / 0.06 mV | resolve bench, same run |
 
 Before the pull-ups of the latch's source nodes the memory was 2.72, 15.03 and 1.38 mV (memory bench on the extracted slice of revision 590767f). An equaliser across the two nodes left 3 to 6 mV at slow, so each node is pulled to vdd in reset by a second finger of the output's reset PMOS (Design failures, Comparator memory of its last decision).
 
-The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones were drawn from the ramp runs of revision ff24d0b and the CI run of revision 1d92a1c, on the extracted slice (`make plots RUNS=...`, with RUNS a folder linking both runs' bench folders). The ramp, convert, kickback and model benches are unchanged since, and their figures in the tables here are the same in the CI run of revision 00e14c1.
+The plots in doc/ other than the slice layout are drawn by `make plots` from the run folders of a sign-off run (RUNS, by default build/signoff/gieflashselect/spec). The committed ones were drawn from the clean-clone CI run of revision 5ee0809, on the extracted slice (`make plots RUNS=...`, with RUNS that run's build/signoff/gieflashselect/spec).
 
 | Plot | Contents |
 |---|---|
@@ -138,7 +138,7 @@ The q window of the extracted slice is 0.353 ns (earliest change of q after the 
 
 The model (gieflashselect/model.py) takes its parameters from the model bench (gieflashselect/characterisation.py), which simulates at the corner and seed of its run: 24 copies of the input buffer with its ladder and 24 ladders alone with mismatch, 40 extracted slices at the buffered common mode (offset, drift from 1.2 V and 27 C, clock skew), a .noise run of the comparator's input devices and a short run of flash_core with 15 slices firing (kick shift). It then runs 1000 dies from a fixed seed. Its noise figure is an estimate, because ngspice has no periodic noise analysis: the input devices' noise integrated from 1 kHz to 5 GHz at their bias point, 0.70 mV rms at tt referred to the input. Before the pull-ups the model's codes fell away from the ramp's at slow, because the slices there decided with a memory of the cycle before, which the model does not hold (Design failures, Reversals at slow).
 
-The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) and from the kit's stock OpenROAD flow (flow/run.sh), in the CI run of revision 00e14c1. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are 0.470 and 1.740 ns from the clk pin, which cover the q window from the pin above. The worst setup path at slow starts at rst_n. The decoder has 773 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.60 mW at typical and 500 MHz with every q bit toggling in half the cycles, of which the power report puts 4.06 mW in the clock tree and 4.25 mW in the registers. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 131 s of CPU and the flow bench 207 s.
+The decoder rows come from its Icarus testbench and reset test (benches/decoder_tb.sv, benches/decoder_reset_tb.sv) and from the kit's stock OpenROAD flow (flow/run.sh), in the CI run of revision 5ee0809. The flow timed the routed decoder with its SPEF, which holds one nominal RC corner, at slow and fast, each in its own session, with a 5% derate. Its q[59:0] input delays are 0.470 and 1.740 ns from the clk pin, which cover the q window from the pin above. The worst setup path at slow starts at rst_n. The decoder has 773 cells, 124 of them registers, on a core of 22,290 um2, and draws 9.60 mW at typical and 500 MHz with every q bit toggling in half the cycles, of which the power report puts 4.06 mW in the clock tree and 4.25 mW in the registers. The flow's make lvs fails as installed, so the flow is run to its final layout without LVS. The decoder bench took 132 s of CPU and the flow bench 196 s.
 
 The three planted faults of the core (tests/faults/) are caught in the same CI run, each by its row: the unbalanced bottom replica gives an end-tap error of 1.39, 1.05 and 1.91 mV at tt, slow and fast (buffer_end_tap), the dropped carry 7,456 decoder failures (decoder_bench), and the comparator input devices at minimum length an offset sigma of 13.60 and 15.23 mV (comparator_offset, by 0.23 mV at seed 2 only). That last fault also lowered the model yield at tt to 91.2% at seed 2 before the pull-ups (scratch run of the model bench on the patched copy). Two faults of the slice are caught in its own configuration in the same run: the narrow clock switch of the layout by LVS, and the slice without its source pull-ups (schematic and layout) by comparator_memory.
 
@@ -146,36 +146,38 @@ The datasheet is doc/datasheet.rst.
 
 ## Verification
 
-`make check` runs the pytest tests (tests/), then `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml). The runs below, with the cycles and CPU that each run printed, come from the clean-clone CI run of revision 00e14c1 on an 8-core machine (Intel Xeon at 2.0 GHz under KVM). A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice with the clock spine and its 59 other slice clock inputs for resolve, two slices for memory and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with up to eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no cycles.
+`make check` runs the pytest tests (tests/) and `signoff run` on the core's configuration (signoff/gieflashselect.toml) and on the slice's (signoff/slice.toml) side by side, and prints the log of each (build/check/) once it has ended, the tests first, then the core and the slice. The runs below, with the cycles and CPU that each run printed, come from the clean-clone CI run of revision 5ee0809 on an 8-core machine (Intel Xeon at 2.0 GHz under KVM). A cycle is a period of the 500 MHz clock of the simulated circuit: flash_core for ramp, kickback, convert and power, 40 slices at once for offset, one slice with the clock spine and its 59 other slice clock inputs for resolve, two slices for memory and a few for energy. CPU is that of the run's transients (ngspice's rusage in the decks, the process's own time in the ramp and model commands) with up to eight runs sharing the eight cores. The buffer bench (DC sweeps and a 6 ns step, no clock) and the decoder and flow benches print no cycles.
 
 | Bench | Runs | Cycles a run | CPU a cycle (s) | CPU a run (s) | CPU (s) | Time-out (min) |
 |---|---|---|---|---|---|---|
-| ramp | 6 | 221 to 229 | 23.3 to 24.4 | 5,258 to 5,544 | 32,171 | 110 |
-| kickback | 3 | 157 to 209 | 13.3 to 15.9 | 2,095 to 2,925 | 7,891 | 70 |
-| model | 6 | not counted |  | 365 to 888 | 3,834 | 30 |
-| convert | 3 | 80.5 | 15.7 to 18.3 | 1,264 to 1,473 | 4,138 | 35 |
-| power | 1 | 24.25 | 14.3 | 348 | 348 | 10 |
-| offset | 2 | 13.2 | 16.2 to 17.0 | 214 to 225 | 439 | 10 |
-| resolve | 2 | 130.2 | 1.96 to 2.45 | 255 to 320 | 574 | 10 |
-| energy | 1 | 8.2 | 4.5 | 37 | 37 | 10 |
+| ramp | 6 | 197 to 203 | 16.0 to 17.2 | 3,149 to 3,485 | 19,955 | 80 |
+| kickback | 3 | 157 to 209 | 12.2 to 14.4 | 1,923 to 2,704 | 7,224 | 70 |
+| model | 6 | not counted |  | 328 to 874 | 3,600 | 30 |
+| convert | 3 | 80.5 | 15.3 to 17.0 | 1,230 to 1,371 | 3,969 | 35 |
+| power | 1 | 24.25 | 13.2 | 320 | 320 | 10 |
+| offset | 2 | 13.2 | 13.6 to 14.0 | 179 to 185 | 364 | 10 |
+| resolve | 2 | 130.2 | 2.47 to 2.87 | 321 to 374 | 695 | 10 |
+| energy | 1 | 8.2 | 6.0 | 49 | 49 | 10 |
 | buffer | 3 | no clock |  | not printed |  | 10 |
-| decoder | 1 | logic only |  | 131 | 131 | 10 |
-| flow | 1 | no simulation |  | 207 | 207 | 20 |
-| memory (slice) | 3 | 135.2 | 0.65 to 0.71 | 88 to 96 | 274 | 10 |
+| decoder | 1 | logic only |  | 132 | 132 | 10 |
+| flow | 1 | no simulation |  | 196 | 196 | 20 |
+| memory (slice) | 3 | 135.2 | 0.79 to 0.89 | 107 to 120 | 342 | 10 |
 
-The kickback CPU is the sum of its line and tap transients. The core's benches that print it took 49,769 s of CPU in all and the memory bench of the slice 274 s. `make check` took 8,451 s (2 h 21 min) of wall time and its child processes 53,015 s of CPU. That is past the plan (at most 20,000 s and 45 minutes, no run above about 2,000 s) and past the 120 minutes within which CI must end. On this machine a flash_core cycle costs 1.6 to 2.0 times what it cost in the CI run of revision 1d92a1c (25,223 s in all, ramp 11.9 to 12.2 s a cycle), and a convert run alone took 1,166 s against 1,400 s in CI, so the machine is slower and not merely shared. The time-outs follow from these runs: a ramp run took 88 to 93 minutes of wall time. Both decks of the ramp bench run gear at 1e-4, because 3e-4 moves trip points by more than the 0.5 mV step of its searches and trapezoidal integration moves calibration trip points by up to 2 mV (Design failures, sections Trip points of the whole circuit at a relative tolerance of 3e-4 and Trapezoidal integration in the ramp bench). Its short deck runs the sparse solver and its whole circuit KLU. signoff starts the runs in the order of the configuration's rows, the locked rows first, so resolve, kickback, energy and convert take the first workers, and the last ramp run started 42 minutes into the sign-off run. Open: CI within the plan, which needs the ramp bench at about half its cost (Design failures, CI past 120 minutes on a slower machine).
+The kickback CPU is the sum of its line and tap transients. The core's benches that print it took 36,504 s of CPU in all and the memory bench of the slice 342 s. `make check` took 6,032 s (1 h 41 min) of wall time and its child processes 38,906 s of CPU: 5,650 s for the core's rows, 356 s for its planted faults, and the tests and the slice's configuration beside them. That is inside the 120 minutes within which CI must end, by 19 minutes on this machine, and past the plan (at most 20,000 s and 45 minutes, no run above about 2,000 s). A ramp run took 53 to 58 minutes of wall time. The core's rows set the length: signoff starts the runs in the order of the configuration's rows, the locked rows first, so resolve, kickback, energy and convert take the first workers, five ramp runs start as resolve and convert end, and the sixth waits for the first kickback run, about 40 minutes in. Open: CI within the plan (Design failures, CI past 120 minutes on a slower machine).
 
 The ramp runs by phase, cycles and CPU (s), seeds 1 / 2:
 
 | Phase | Deck | tt | slow | fast |
 |---|---|---|---|---|
-| settling | short | 2, 58 / 56 | 2, 69 / 63 | 2, 83 / 82 |
-| coarse | short | 20, 741 / 758 | 20, 550 / 549 | 20, 661 / 684 |
-| fine | short | 24 / 32, 662 / 919 | 24 / 32, 599 / 756 | 24 / 24, 614 / 614 |
-| warm-up | whole | 4, 71 / 79 | 4, 295 / 213 | 4, 77 / 72 |
-| ramp | whole | 100, 1,937 / 1,908 | 100, 1,926 / 1,916 | 100, 1,935 / 1,951 |
-| latency | whole | 6, 115 / 104 | 6, 108 / 101 | 6, 105 / 110 |
-| corner | whole | 65, 1,492 / 1,452 | 65, 1,347 / 1,428 | 65, 1,549 / 1,487 |
+| settling | short | 2, 53 / 56 | 2, 51 / 60 | 2, 72 / 334 |
+| coarse | short | 20, 422 / 423 | 20, 423 / 414 | 20, 495 / 425 |
+| fine | short | 16, 330 / 322 | 16, 279 / 280 | 16, 322 / 316 |
+| warm-up | whole | 4, 55 / 58 | 4, 155 / 239 | 4, 71 / 63 |
+| ramp | whole | 100, 1,478 / 1,464 | 100, 1,333 / 1,340 | 100, 1,422 / 1,316 |
+| latency | whole | 6, 74 / 73 | 6, 88 / 75 | 6, 79 / 75 |
+| corner | whole | 49, 778 / 768 | 49 / 55, 659 / 730 | 55 / 49, 840 / 698 |
+
+The settling phase holds the short deck's first transient and its operating point. The corner phase of slow seed 2 and fast seed 1 extended one bracket (6 cycles).
 
 The cost of a cycle, from the cost bench (`make cost`, signoff/cost/cost.toml: 10 measured cycles of flash_core with the extracted slice after 4 of warm-up, the input stepping over full scale in 10 levels, seed 1, each run in its own load of the corner; the tt run on the working tree before revision 2dbb5e7, the slow run of revision 2dbb5e7), per cycle:
 
@@ -200,7 +202,7 @@ On a fresh machine two commands do the set-up:
 | Command | Does |
 |---|---|
 | `make convert` | makes the Python environment, draws the slice, builds the decoder for d_cosim and runs the typical conversion (`signoff sim signoff/gieflashselect.toml convert --corner tt`), the main job |
-| `make check` | the test command: makes the same, runs pytest, then `signoff run` on each configuration in signoff/ |
+| `make check` | the test command: makes the same, then runs pytest and `signoff run` on each configuration in signoff/ side by side |
 
 The Python packages of requirements.txt (numpy, matplotlib, pytest) are installed into a virtual environment in build/venv, made by `python3 -m venv`, because Debian's own python3 refuses pip. The environment is made again whenever requirements.txt changes. Every make recipe runs with build/venv/bin first on PATH, so the benches' `python3 -m gieflashselect...` commands use it, and with the folder of ngspice next, because the Icarus Verilog 12 of Debian in /usr/bin cannot compile the decoder. The `signoff` command starts its own Python by an absolute path in isolated mode, so the environment does not reach it. Every target that simulates (convert, check, crossings) first builds what its configurations name: the slice's GDS (build/layout/slice.gds), the decoder image of d_cosim (build/cosim/decoder_cosim.vvp) and the environment. tests/test_make.py checks this on a dry run of make in a copy of the tree without build/.
 
