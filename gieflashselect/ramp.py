@@ -31,8 +31,8 @@ WHOLE_RELTOL = 1e-4
 # solver at slow seed 2, so each load keeps the solver that converges for it
 SHORT_KLU = False
 WHOLE_KLU = True
-# trapezoidal integration takes a third less CPU a cycle than gear and leaves the calibration trip
-# points within the 0.5 mV step of the search
+# trapezoidal integration takes about 30% less CPU a cycle than gear and leaves the calibration trip
+# points within one 0.5 mV step of the search
 SHORT_METHOD = "trap"
 WHOLE_METHOD = "trap"
 
